@@ -1,0 +1,49 @@
+# SUMAC build and test
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CORNER ?= tt
+
+.PHONY: all generated netlists rtl macro test check clean
+
+all: generated netlists rtl
+
+# Leaf cells
+# xschem exits 1 without a ~/.xschem folder, and several starting at once can cut a netlist short.
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --tcl 'set undo_type memory' \
+		--rcfile $(XSCHEMRC) -o $(abspath $(@D)) $(abspath $<) >$(BUILD)/xschem/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/xschem/$*.log; exit 1; }
+
+# Files typed out by the scripts beside them must match what the scripts give now
+generated:
+	$(PYTHON) scripts/graded_cells.py --check xschem
+	$(PYTHON) scripts/write_path_schematics.py --check xschem
+	$(PYTHON) scripts/netlist_core.py --check spice
+	$(PYTHON) -m sumac.macro_program --check bench/macro_stimulus.spice
+
+# Calibration logic for d_cosim
+rtl: $(BUILD)/rtl/sumac_cal_cosim.vvp
+
+$(BUILD)/rtl/sumac_cal_cosim.vvp: rtl/sumac_cal.sv bench/sumac_cal_cosim.v
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Main job: the whole macro at one corner
+macro: all
+	signoff sim signoff/sumac.toml macro --corner $(CORNER)
+
+check:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+test: all check
+	signoff run signoff/sumac.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,159 @@
+SUMAC macro: calibration, checkerboard, alternating reads and writes, standby
+
+.param vdd=1.8 rsource=200
+.options klu method=trap
+.include ../spice/sumac_core.spice
+.include macro_stimulus.spice
+
+* supply
+Vdd vdd 0 {vdd}
+
+* pins of the controller
+Cpin_clk clk 0 2f
+Cpin_rst_n rst_n 0 2f
+Cpin_addr0 addr0 0 2f
+Cpin_addr1 addr1 0 2f
+Cpin_addr2 addr2 0 2f
+Cpin_addr3 addr3 0 2f
+Cpin_we we 0 2f
+Cpin_ce ce 0 2f
+Cpin_din0 din0 0 2f
+Cpin_din1 din1 0 2f
+Cpin_din2 din2 0 2f
+Cpin_din3 din3 0 2f
+Cpin_din4 din4 0 2f
+Cpin_din5 din5 0 2f
+Cpin_din6 din6 0 2f
+Cpin_din7 din7 0 2f
+Cpin_din8 din8 0 2f
+Cpin_din9 din9 0 2f
+Cpin_din10 din10 0 2f
+Cpin_din11 din11 0 2f
+Cpin_din12 din12 0 2f
+Cpin_din13 din13 0 2f
+Cpin_din14 din14 0 2f
+Cpin_din15 din15 0 2f
+
+* calibration controller in d_cosim
+* Each d_cosim node list runs from the vector's top bit down to bit 0. Its own delay defaults to 1 ns.
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sumac_cal_cosim.vvp"] delay=0.1n
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+.model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
+Ain [clk rst_n addr0 addr1 addr2 addr3 we ce din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 q16]
++ [clk_d rst_n_d addr0_d addr1_d addr2_d addr3_d we_d ce_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d din8_d din9_d din10_d din11_d din12_d din13_d din14_d din15_d q16_d] to_logic
+Acal [q16_d din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d ce_d we_d addr3_d addr2_d addr1_d addr0_d rst_n_d clk_d]
++ [cal_fail_d ready_d code2_d code1_d code0_d cd16_d cd15_d cd14_d cd13_d cd12_d cd11_d cd10_d cd9_d cd8_d cd7_d cd6_d cd5_d cd4_d cd3_d cd2_d cd1_d cd0_d cce_d cwe_d ca3_d ca2_d ca1_d ca0_d]
++ calibration
+Aout [ca0_d ca1_d ca2_d ca3_d cwe_d cce_d cd0_d cd1_d cd2_d cd3_d cd4_d cd5_d cd6_d cd7_d cd8_d cd9_d cd10_d cd11_d cd12_d cd13_d cd14_d cd15_d cd16_d code0_d code1_d code2_d ready_d cal_fail_d]
++ [ca0_v ca1_v ca2_v ca3_v cwe_v cce_v cd0_v cd1_v cd2_v cd3_v cd4_v cd5_v cd6_v cd7_v cd8_v cd9_v cd10_v cd11_v cd12_v cd13_v cd14_v cd15_v cd16_v code0_v code1_v code2_v ready_v cal_fail_v] to_volts
+
+* controller output stage
+Xdrive_ca0 ca0_v ca0 vdd 0 bench_buffer
+Xdrive_ca1 ca1_v ca1 vdd 0 bench_buffer
+Xdrive_ca2 ca2_v ca2 vdd 0 bench_buffer
+Xdrive_ca3 ca3_v ca3 vdd 0 bench_buffer
+Xdrive_cwe cwe_v cwe vdd 0 bench_buffer
+Xdrive_cce cce_v cce vdd 0 bench_buffer
+Xdrive_cd0 cd0_v cd0 vdd 0 bench_buffer
+Xdrive_cd1 cd1_v cd1 vdd 0 bench_buffer
+Xdrive_cd2 cd2_v cd2 vdd 0 bench_buffer
+Xdrive_cd3 cd3_v cd3 vdd 0 bench_buffer
+Xdrive_cd4 cd4_v cd4 vdd 0 bench_buffer
+Xdrive_cd5 cd5_v cd5 vdd 0 bench_buffer
+Xdrive_cd6 cd6_v cd6 vdd 0 bench_buffer
+Xdrive_cd7 cd7_v cd7 vdd 0 bench_buffer
+Xdrive_cd8 cd8_v cd8 vdd 0 bench_buffer
+Xdrive_cd9 cd9_v cd9 vdd 0 bench_buffer
+Xdrive_cd10 cd10_v cd10 vdd 0 bench_buffer
+Xdrive_cd11 cd11_v cd11 vdd 0 bench_buffer
+Xdrive_cd12 cd12_v cd12 vdd 0 bench_buffer
+Xdrive_cd13 cd13_v cd13 vdd 0 bench_buffer
+Xdrive_cd14 cd14_v cd14 vdd 0 bench_buffer
+Xdrive_cd15 cd15_v cd15 vdd 0 bench_buffer
+Xdrive_cd16 cd16_v cd16 vdd 0 bench_buffer
+Xdrive_code0 code0_v code0 vdd 0 bench_buffer
+Xdrive_code1 code1_v code1 vdd 0 bench_buffer
+Xdrive_code2 code2_v code2 vdd 0 bench_buffer
+Xdrive_ready ready_v ready vdd 0 bench_buffer
+Cready ready 0 5f
+Xdrive_cal_fail cal_fail_v cal_fail vdd 0 bench_buffer
+Ccal_fail cal_fail 0 5f
+
+* macro core
+Xcore clk ca0 ca1 ca2 ca3 cwe cce cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9 cd10 cd11 cd12 cd13 cd14 cd15 cd16 code0 code1 code2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd 0 sumac_core
+
+* read data into the next stage
+Cq0 q0 0 20f
+Cq1 q1 0 20f
+Cq2 q2 0 20f
+Cq3 q3 0 20f
+Cq4 q4 0 20f
+Cq5 q5 0 20f
+Cq6 q6 0 20f
+Cq7 q7 0 20f
+Cq8 q8 0 20f
+Cq9 q9 0 20f
+Cq10 q10 0 20f
+Cq11 q11 0 20f
+Cq12 q12 0 20f
+Cq13 q13 0 20f
+Cq14 q14 0 20f
+Cq15 q15 0 20f
+Cq16 q16 0 20f
+
+.subckt bench_buffer in out vdd vss
+Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends bench_buffer
+
+.csparam vdd={vdd}
+.csparam t_release={t_release}
+.csparam t_period={t_period}
+.csparam t_alternate={t_alternate}
+.csparam t_alternate_end={t_alternate_end}
+.csparam t_standby={t_standby}
+.csparam t_end={t_end}
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) i(vdd)
+
+* ngspice caps its time step at the print step. 0.5 ns keeps the idle phases cheap, and the
+* edges are still resolved by breakpoints and the truncation-error control.
+* XSPICE would cut trtol to 1 for the whole circuit, which triples the run time.
+set xtrtol=7
+tran 0.5n $&t_end
+
+* calibration
+let half = vdd/2
+let t_last = t_end - 1n
+meas tran t_ready when v(ready)=$&half rise=1
+let calibration_cycles = ceil((t_ready - t_release)/t_period)
+meas tran fail_level find v(cal_fail) at=$&t_last
+let calibration_fail = fail_level gt half
+meas tran code0_level find v(code0) at=$&t_last
+meas tran code1_level find v(code1) at=$&t_last
+meas tran code2_level find v(code2) at=$&t_last
+let code = (code0_level gt half) + 2*(code1_level gt half) + 4*(code2_level gt half)
+
+* supply current, alternating reads and writes, then the clock stopped
+meas tran idd_average avg i(vdd) from=$&t_alternate to=$&t_alternate_end
+let idd_ua = -idd_average*1e6
+meas tran standby_average avg i(vdd) from=$&t_standby to=$&t_end
+let standby_ua = -standby_average*1e6
+
+echo "calibration_cycles = $&calibration_cycles"
+echo "calibration_fail = $&calibration_fail"
+echo "code = $&code"
+echo "idd_ua = $&idd_ua"
+echo "standby_ua = $&standby_ua"
+
+* read data for the bit-error count
+set wr_singlescale
+set wr_vecnames
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata macro_dout.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+
+.end

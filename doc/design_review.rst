@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the
+specification and its locked limits. A second review of the plan added cases 8 to 10. Each fault is
+listed with the case that fails, how serious it is, what was changed, and the bench or run that
+covers it. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - One dummy read bitline fed all 17 StrongARM reference inputs. Its load was 5 to 9 times that of
+       an RBL, and 17 amplifiers kicked it back at once, so a stored 1 read as 0 at ss, 1.4 V, 0 C.
+     - high
+     - Each sense tile has its own dummy read bitline with exactly one StrongARM input, discharged at
+       half the rate of a cell's RBL. Sense enable comes from an nfet replica discharge.
+     - access bench, which prints RBL minus DRBL at sense enable for both stored values with all 17
+       tiles in place. The read-yield sweep (one column, 200 samples at ss and sf) is not built yet
+       and is listed as pending.
+   * - R2
+     - The controller launched its core-side outputs on the rising edge that closes the core's
+       latches, inside their hold time at ff, and the external inputs crossed its multiplexer too late
+       for a 1 ns setup.
+     - high
+     - Core-side outputs launch from falling-edge flops, and the external setup is 3 ns.
+     - Controller testbench (falling-edge launch). The flow's setup and hold rows with output delays,
+       and the macro run at ff with the routed controller's arrival times, come with the flow and are
+       listed as pending.
+   * - R3
+     - The macro bench's CPU budget was 2 to 5 times too small for about 3,200 BSIM4 devices over 130
+       cycles.
+     - high
+     - The seconds per simulated cycle were measured at tt before the bench's time limit was set, and
+       the limit is twice the projection. The deck uses KLU.
+     - The 10-cycle timing run at tt recorded in the design notes. The macro bench at every corner in CI.
+   * - R4
+     - The offset budget counted only the input pair. A minimum nfet latch pair adds about 110 mV at ff.
+     - high
+     - Offset sigma is budgeted over all three pairs, with area on the nfet latch pair.
+     - saoffset at every corner and 1.4 V (row sense_offset).
+   * - R5
+     - d_cosim draws no supply current, so the supply-current row leaves out the controller's clock
+       power (20 to 45 uA at tt).
+     - medium
+     - The controller's clock is stopped by a clock gate after calibration. The macro bench is to carry
+       the routed controller as standard-cell transistors.
+     - Until then the supply-current figure covers the core alone, which the README states, and the
+       gate-level controller is listed as pending.
+   * - R6
+     - A minimum transmission gate writes in 30 to 45 ps at tt, shorter than the far-end wordline edge,
+       so the trim would work on runt pulses.
+     - medium
+     - b0's minimum passing pulse at the far end must be at least 3 times the far-end wordline edge at
+       every corner. The transmission gate may take a longer channel.
+     - pulse bench, which prints the far-end edge, each code's width and b0's and b7's minimum passing
+       pulse.
+   * - R7
+     - Binary-weighted starving gives code steps of only 14 to 25%, so a trim made cold at ss or sf
+       leaves b0 cells failing once the die warms.
+     - medium
+     - The code is decoded so that each step lengthens the pulse by at least 1.3 times at every corner.
+     - pulse bench (smallest step). The warm-up crossing (calibrate at 0 C, run at 85 C) is run outside
+       CI once the corners close, and is listed as pending.
+   * - R8
+     - The pulse budget asked for a first pass at codes 1 to 5 at tt only. If ss first passes at code
+       7, the controller keeps 7, which just passed, and nothing flags that the kept step of margin is
+       gone.
+     - high
+     - The replica must first pass at code 6 or lower at every corner and crossing.
+     - pulse bench prints the replica's first passing code at every corner, held by a row of the
+       project's own configuration.
+   * - R9
+     - A mismatch bench that applies one code found on a nominal replica tests codes that a real die
+       would never keep.
+     - medium
+     - Each msbwrite sample finds its own first passing code with its own mismatched replica cell and
+       pulse generator, keeps it plus one, and writes the b7 cell through the same pulse generator.
+     - msbwrite (row msb_write).
+   * - R10
+     - The model-agreement row could compare the model's fit with the simulation that it was fitted
+       from, and show about 0% while the far-end cell needs a longer pulse.
+     - medium
+     - The reference minimum pulse is taken from the pulse bench on the far-end replica cell behind the
+       real pulse generator, row driver and wire loads, at the far-end wordline's 50% points, which is
+       also where the model defines its pulse. The fit must not use that run.
+     - The model is not built yet. Its row model_pulse is listed as pending with this rule.

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Types out cells b1 to b7 from the hand-drawn b0: only the write gate's widths change."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+BITS = 8
+STEP_UM = 0.21
+NOTE = "Typed out from sumac_cell_b0 by scripts/graded_cells.py; edit b0 or the script, not this file."
+
+
+def write_gate_widths(bit, nfet_b0, pfet_b0):
+    return round(nfet_b0 + STEP_UM * bit, 2), round(pfet_b0 + STEP_UM * bit, 2)
+
+
+def width_of(text, device):
+    return float(re.search(rf"name={device} W=([\d.]+) ", text)[1])
+
+
+def cell(b0, bit):
+    nfet, pfet = write_gate_widths(bit, width_of(b0, "M1"), width_of(b0, "M2"))
+    text = b0.replace("7T cell, bit 0 (narrowest write gate)", f"7T cell, bit {bit}")
+    text = re.sub(r"name=M1 W=[\d.]+ ", f"name=M1 W={nfet:g} ", text)
+    text = re.sub(r"name=M2 W=[\d.]+ ", f"name=M2 W={pfet:g} ", text)
+    title = text.index("\nT {7T cell")
+    return text[:title] + f"\nT {{{NOTE}}} 0 -470 0 0 0.25 0.25 {{}}" + text[title:]
+
+
+def files(folder):
+    b0 = (folder / "sumac_cell_b0.sch").read_text()
+    symbol = (folder / "sumac_cell_b0.sym").read_text()
+    made = {}
+    for bit in range(1, BITS):
+        made[f"sumac_cell_b{bit}.sch"] = cell(b0, bit)
+        made[f"sumac_cell_b{bit}.sym"] = symbol
+    return made
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--check", action="store_true", help="compare with the files in the folder and write nothing")
+    args = parser.parse_args()
+    stale = []
+    for name, text in files(args.folder).items():
+        path = args.folder / name
+        if not args.check:
+            path.write_text(text)
+        elif not path.exists() or path.read_text() != text:
+            stale.append(name)
+    if stale:
+        sys.exit(f"out of date in {args.folder}: {', '.join(stale)}; run scripts/graded_cells.py {args.folder}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,164 @@
+"""The macro testbench's access program: reset, calibration, checkerboard, alternating reads and writes, read-back."""
+
+import argparse
+import dataclasses
+from pathlib import Path
+
+PERIOD_NS = 20.0
+HIGH_NS = 10.0
+FIRST_EDGE_NS = 10.0
+SETUP_NS = 6.0
+EDGE_NS = 0.1
+STROBE_BEFORE_EDGE_NS = 0.5
+
+WORDS = 16
+BITS = 16
+RESET_CYCLES = 4
+CALIBRATION_WINDOW = 62
+STANDBY_CYCLES = 5
+
+
+@dataclasses.dataclass(frozen=True)
+class Access:
+    cycle: int
+    write: bool
+    address: int
+    data: int
+
+
+def checkerboard(word):
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+def inverse(data):
+    return data ^ ((1 << BITS) - 1)
+
+
+def edge_ns(cycle):
+    """Rising edge of CLK that starts the given cycle."""
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def release_ns():
+    return edge_ns(RESET_CYCLES) - SETUP_NS
+
+
+def program():
+    accesses = []
+    cycle = RESET_CYCLES + CALIBRATION_WINDOW
+
+    for word in range(WORDS):
+        accesses.append(Access(cycle, True, word, checkerboard(word)))
+        cycle += 1
+
+    for word in range(WORDS):
+        accesses.append(Access(cycle, False, word, checkerboard(word)))
+        accesses.append(Access(cycle + 1, True, word, inverse(checkerboard(word))))
+        cycle += 2
+
+    for word in range(WORDS):
+        accesses.append(Access(cycle, False, word, inverse(checkerboard(word))))
+        cycle += 1
+    return accesses
+
+
+def alternating_window_ns():
+    """From the first read of the alternating part to the end of its last write."""
+    cycles = [access.cycle for access in program()]
+    first = RESET_CYCLES + CALIBRATION_WINDOW + WORDS
+    last = first + 2 * WORDS - 1
+    assert first in cycles and last in cycles
+    return edge_ns(first), edge_ns(last + 1)
+
+
+def stop_cycle():
+    """The clock stays low from the falling edge after this cycle's strobe."""
+    return max(access.cycle for access in program()) + 2
+
+
+def standby_window_ns():
+    start = edge_ns(stop_cycle())
+    return start + 2 * PERIOD_NS, start + STANDBY_CYCLES * PERIOD_NS
+
+
+def strobe_ns(access):
+    """Read data is sampled just before the next rising edge."""
+    return edge_ns(access.cycle + 1) - STROBE_BEFORE_EDGE_NS
+
+
+def reads():
+    return [access for access in program() if not access.write]
+
+
+# Stimulus
+
+def _levels(changes, end):
+    """PWL points for a 0/1 signal that takes each (time, level) in turn, with real edges."""
+    level = changes[0][1] if changes[0][0] <= 0 else 0
+    points = [(0.0, level)]
+    for time, new in changes:
+        if new != level:
+            points += [(time, level), (time + EDGE_NS, new)]
+            level = new
+    points.append((end, level))
+    return points
+
+
+def _pwl(name, node, points):
+    pairs = [f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points]
+    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    body = "\n+ ".join(rows)
+    return f"V{name} {node}_src 0 pwl(\n+ {body})\nR{name} {node}_src {node} {{rsource}}"
+
+
+def stimulus():
+    accesses = {access.cycle: access for access in program()}
+    end = standby_window_ns()[1]
+    lines = ["* Typed out by python3 -m sumac.macro_program; edit the program, not this file.", ""]
+
+    lines.append("* clock, stopped low after the last strobe")
+    clock = []
+    for cycle in range(stop_cycle()):
+        clock += [(edge_ns(cycle), 1), (edge_ns(cycle) + HIGH_NS, 0)]
+    lines.append(_pwl("clk", "clk", _levels(clock, end)))
+
+    lines += ["", "* reset, released between edges"]
+    lines.append(_pwl("rst_n", "rst_n", _levels([(0, 0), (release_ns(), 1)], end)))
+
+    signals = {"ce": [], "we": []} | {f"addr{bit}": [] for bit in range(4)} | {f"din{bit}": [] for bit in range(BITS)}
+    last = max(accesses)
+    for cycle in range(last + 2):
+        access = accesses.get(cycle)
+        time = edge_ns(cycle) - SETUP_NS
+        values = {"ce": int(access is not None), "we": int(bool(access and access.write))}
+        values |= {f"addr{bit}": (access.address >> bit) & 1 if access else 0 for bit in range(4)}
+        values |= {f"din{bit}": (access.data >> bit) & 1 if access and access.write else 0 for bit in range(BITS)}
+        for name, value in values.items():
+            signals[name].append((time, value))
+
+    lines += ["", "* access program"]
+    for name, changes in signals.items():
+        lines.append(_pwl(name, name, _levels(changes, end)))
+
+    alternating, standby = alternating_window_ns(), standby_window_ns()
+    lines += ["", "* measurement windows",
+              f".param t_release={release_ns():g}n t_alternate={alternating[0]:g}n t_alternate_end={alternating[1]:g}n",
+              f".param t_standby={standby[0]:g}n t_end={standby[1]:g}n t_period={PERIOD_NS:g}n", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the macro testbench's stimulus")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--check", action="store_true", help="fail if the file differs, and write nothing")
+    args = parser.parse_args()
+    text = stimulus()
+    if args.check:
+        if not args.output.exists() or args.output.read_text() != text:
+            raise SystemExit(f"{args.output} is out of date; run python3 -m sumac.macro_program {args.output}")
+    else:
+        args.output.write_text(text)
+
+
+if __name__ == "__main__":
+    main()
