@@ -99,32 +99,39 @@ meas tran drbl_one find v(xcore.drbl15) at=t_sae
 meas tran rbl_zero find v(xcore.rbl16) at=t_sae
 meas tran drbl_zero find v(xcore.drbl16) at=t_sae
 
-* Figures only when both outputs changed to the stored data.
+* a far column is wrong unless its output moved to the stored data
 let high = 0.8*supply
 let low = 0.2*supply
-set good = 0
-if q15_before lt low
-  if q16_before gt high
-    if q15_after gt high
-      if q16_after lt low
-        set good = 1
-      end
-    end
+let read_errors = 0
+if q15_before gt low
+  let read_errors = read_errors + 1
+else
+  if q15_after lt high
+    let read_errors = read_errors + 1
   end
 end
-if $good eq 1
+if q16_before lt high
+  let read_errors = read_errors + 1
+else
+  if q16_after gt low
+    let read_errors = read_errors + 1
+  end
+end
+echo "read_errors = $&read_errors"
+
+let diff_one_mv = abs(rbl_one - drbl_one)*1000
+let diff_zero_mv = abs(rbl_zero - drbl_zero)*1000
+echo "diff_one_mv = $&diff_one_mv"
+echo "diff_zero_mv = $&diff_zero_mv"
+
+* Access time only when both outputs changed to the stored data.
+if read_errors eq 0
   let t_out = t_q15
   if t_q16 gt t_q15
     let t_out = t_q16
   end
   let read_access_ns = (t_out - t_read)*1e9
-  let diff_one_mv = abs(rbl_one - drbl_one)*1000
-  let diff_zero_mv = abs(rbl_zero - drbl_zero)*1000
   echo "read_access_ns = $&read_access_ns"
-  echo "diff_one_mv = $&diff_one_mv"
-  echo "diff_zero_mv = $&diff_zero_mv"
-else
-  echo "error: a far column read back the wrong data"
 end
 .endc
 .end

@@ -11,12 +11,17 @@ The macro testbench simulates about 3,500 transistors for 137 cycles of 20 ns. I
 from timing runs at tt, as follows.
 
 *10-cycle timing run.* Ten accesses (writes and reads of words 0, 1 and 15) on the core alone, with
-first-cut stand-ins for the blocks that were still being designed, took 158 s of analysis at tt,
+first-cut stand-ins for the blocks that were still being designed, first took 158 s of analysis at tt,
 about 15 s a cycle. The cause was the print step of 0.05 ns, which ngspice also takes as its largest
 time step, so even idle phases were resolved in 50 ps steps. With a print step of 0.5 ns and the
 trapezoidal method the same run took 64 s (about 6 s a cycle), and the average supply current moved
 by 0.6%. Print steps of 1 ns and 2 ns saved only another 3 to 10% and moved the current by up to 1.5%,
-so 0.5 ns was kept.
+so 0.5 ns was kept. With the finished blocks the same 10 cycles took 83 s of analysis at tt, or
+8 s a cycle, which projects 18 minutes for the 137 cycles of the macro testbench.
+
+*Measured.* The whole macro testbench took 18 minutes at tt and 16 to 17 minutes at each of ss, sf,
+fs and ff, four corners sharing the machine with other runs. Its time limit is 40 minutes, twice the
+projection. No corner came near 25 minutes.
 
 *XSPICE and trtol.* With the controller in d_cosim, ngspice lowers trtol from 7 to 1 for the whole
 circuit as soon as any XSPICE device is present. The whole macro bench then had not finished after
@@ -28,6 +33,90 @@ batch mode runs the transient a second time after the control section. The secon
 co-simulation already finished, so the controller was dead and the measures of that run failed. The
 deck now runs its transient and its measures inside the control section only, with the windows passed
 in by ``.csparam``.
+
+Bit cell
+--------
+
+*Write of a 1 stalled.* With a minimum 0.42 um write pfet, Q stopped near 0.73 V at sf (1.4 V, 0 C),
+where the write nfet stops conducting and the weak nfet holds against the pfet alone. b0 took 2.8 ns to
+write a 1. The b0 write pfet is now 0.84 um, and both write-gate widths grow by 0.21 um a bit position.
+
+*Read bump.* With a read nfet of minimum length the bump on QB was 165 mV at tt and 195 mV at ff,
+against 150 mV. The read nfet is now 0.35 um long. Scratch runs of the cell give 127 mV at tt and
+135 mV at ff, and 46 uA of read current at ss (39 uA at -3 sigma over 200 samples).
+
+*Slow settling.* The long weak devices couple QB into Q, so a write close to the minimum pulse settles
+only after 10 to 20 ns. The minimum passing pulse is therefore judged on QB at the end of a 20 ns
+cycle, the same timing as the controller's read-back. b0 at sf needs 1.19 ns when judged after 9 ns
+and 0.97 ns after 18 ns.
+
+*MSB ratio at sf.* b7's minimum passing pulse is 0.68 of b0's at sf, against 0.6. b7's write of a 0 is
+set by the QB inverter's 0.5 um pfet charging the gates of the weak devices, and a wider write gate
+does not speed that up. A shorter QB pfet would fix it but makes b0's write of a 1 the limit, at
+about 0.22 ns at tt, so the codes must be retuned with it. This is open.
+
+Write path
+----------
+
+*Wordline edge.* The far-end WWL edge was 150 ps with a 4 um driver. A taper to a 16/6 um driver
+gives 65 ps at tt and 118 ps at ss.
+
+*WWL to WWLB skew.* The WWLB path is one stage shorter, and the skew reached 105 to 130 ps at ss. A
+small first WWLB inverter brings it to 25 ps at ss.
+
+*Shortest code.* A plain starved line could not make code 0 shorter than about 0.23 ns, because the
+line's own delay and about 100 ps of widening in the gate and drivers add to it, and pulses under
+0.16 ns were lost. A copy of the line without starving now sets the start, so the code sets only the
+difference, and the gate and driver edges are balanced. A single output inverter left a runt WPULSE
+of 0.54 V at code 0, and a three-stage taper fixed it.
+
+*Pulse-width measure.* Integrating the time that WWL spends above VDD/2 under-read code 1 at fs by
+6% and showed a false smallest step of 1.28. The testbench now measures the two 50% crossings.
+
+*Time step.* A largest step of 0.5 ns put the starved ramps 20% off. The pulse testbench uses 0.1 ns,
+which agrees within 1%.
+
+Read path
+---------
+
+*Offset measure.* The first offset run gave 15.5 mV sigma, because DOUT was read before a slow
+StrongARM had resolved and the SR latch's own mismatch decided. The testbench now bisects on the
+StrongARM outputs and checks DOUT only at 100 mV either side, with a 2.5 ns window.
+
+*Latch pair.* An nfet latch pair of 4 um2 took about 1 ns to resolve at 1.4 V, with too much gate load
+on the outputs, and at ss and 0 C the latch midpoint sits below both thresholds. The pair is now 1 um2
+(W 4, L 0.25). Its share of the offset is 1.95 mV at ff, and the total stays near 5 mV.
+
+*Kickback.* A common-mode kick of 0.25 to 0.3 V and bitlines slewing at 2 to 6 V/ns pulled DRBL
+below the input threshold before the StrongARM resolved, so a stored 1 read as 0 at tt and ss. DRWL
+is now released as soon as the timing replica trips, which freezes every DRBL, and SAE fires after it.
+
+*Replica keeper.* The keeper on the timing replica beat its precharge at sf, so the operating point
+started with SAE high. The keeper is now in series with an nfet gated by PREB.
+
+*SR latch load.* A NAND SR latch loaded the StrongARM outputs differently with its state, which gave
+11 mV of offset that depended on the previous data. Minimum inverters now buffer the outputs into a
+NOR latch.
+
+*DRWL timing.* A NOR-driven DRWL ran 60 to 140 ps behind RWL at 1.4 V. A NAND4 with TRBL as an input
+and an inverter sized for 25 read gates now keep them within about 10 ps.
+
+*Dummy slope.* Two cell read stacks in series discharged DRBL at 0.51 to 0.58 of a cell's slope, and
+higher at 1.8 V. The lower read nfet is lengthened to 0.45 um, which gives 0.47 to 0.54 on the tile.
+
+*Latch clock skew.* CLKL to CLKLB skew was 110 ps at ss, and resized clock stages bring it to 25 ps.
+
+Supply current
+--------------
+
+The macro testbench gives 149 uA at tt against the specification's 150 uA, and the plan's budget is
+100 uA. A run of eight alternating reads and writes with a supply for each block (core alone, code 3,
+tt) split 142 uA as follows: sense tiles 57 uA, timing 27 uA, write drivers 25 uA, row drivers 9 uA,
+pulse generator 9 uA, array 8 uA, latches 6 uA, predecoders 1 uA. The sense tiles and the timing block
+are over their share. We expect much of the sense tiles' share to be the read bitline of a stored 1,
+which keeps falling after DRBL is frozen until REN drops, and the 20 fF load on each DOUT, but that
+split was not measured. The routed controller
+will add its pass-through current, so the core must come down before that lands.
 
 Calibration logic
 -----------------

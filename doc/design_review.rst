@@ -22,8 +22,8 @@ covers it. No limit of the specification was eased for any of them.
      - Each sense tile has its own dummy read bitline with exactly one StrongARM input, discharged at
        half the rate of a cell's RBL. Sense enable comes from an nfet replica discharge.
      - access bench, which prints RBL minus DRBL at sense enable for both stored values with all 17
-       tiles in place. The read-yield sweep (one column, 200 samples at ss and sf) is not built yet
-       and is listed as pending.
+       tiles in place (rows sense_margin_one and sense_margin_zero at every corner). The read-yield
+       sweep (one column, 200 samples at ss and sf) is not built yet and is listed as pending.
    * - R2
      - The controller launched its core-side outputs on the rising edge that closes the core's
        latches, inside their hold time at ff, and the external inputs crossed its multiplexer too late
@@ -43,8 +43,11 @@ covers it. No limit of the specification was eased for any of them.
    * - R4
      - The offset budget counted only the input pair. A minimum nfet latch pair adds about 110 mV at ff.
      - high
-     - Offset sigma is budgeted over all three pairs, with area on the nfet latch pair.
-     - saoffset at every corner and 1.4 V (row sense_offset).
+     - Offset sigma is budgeted over all three pairs. A 4 um2 nfet latch pair proved too slow at
+       1.4 V, so the pair is 1 um2, and its share was measured at 1.95 mV at ff with only that pair
+       mismatched.
+     - saoffset at every corner and 1.4 V (row sense_offset). The share of each pair was taken in a
+       scratch run, not in CI.
    * - R5
      - d_cosim draws no supply current, so the supply-current row leaves out the controller's clock
        power (20 to 45 uA at tt).
@@ -60,29 +63,30 @@ covers it. No limit of the specification was eased for any of them.
      - b0's minimum passing pulse at the far end must be at least 3 times the far-end wordline edge at
        every corner. The transmission gate may take a longer channel.
      - pulse bench, which prints the far-end edge, each code's width and b0's and b7's minimum passing
-       pulse.
+       pulse (row write_edge_ratio at every corner).
    * - R7
      - Binary-weighted starving gives code steps of only 14 to 25%, so a trim made cold at ss or sf
        leaves b0 cells failing once the die warms.
      - medium
      - The code is decoded so that each step lengthens the pulse by at least 1.3 times at every corner.
-     - pulse bench (smallest step). The warm-up crossing (calibrate at 0 C, run at 85 C) is run outside
-       CI once the corners close, and is listed as pending.
+     - pulse bench (row code_step at every corner). The warm-up crossing (calibrate at 0 C, run at
+       85 C) is run outside CI once the corners close, and is listed as pending.
    * - R8
      - The pulse budget asked for a first pass at codes 1 to 5 at tt only. If ss first passes at code
        7, the controller keeps 7, which just passed, and nothing flags that the kept step of margin is
        gone.
      - high
      - The replica must first pass at code 6 or lower at every corner and crossing.
-     - pulse bench prints the replica's first passing code at every corner, held by a row of the
-       project's own configuration.
+     - pulse bench, which prints the replica's first passing code (rows replica_first_pass at every
+       corner and replica_first_pass_typical at tt). The crossings are listed as pending.
    * - R9
      - A mismatch bench that applies one code found on a nominal replica tests codes that a real die
        would never keep.
      - medium
      - Each msbwrite sample finds its own first passing code with its own mismatched replica cell and
        pulse generator, keeps it plus one, and writes the b7 cell through the same pulse generator.
-     - msbwrite (row msb_write).
+     - msbwrite (row msb_write). The other cells of the row and the columns are lumped loads there,
+       so their mismatch is not drawn.
    * - R10
      - The model-agreement row could compare the model's fit with the simulation that it was fitted
        from, and show about 0% while the far-end cell needs a longer pulse.

@@ -9,6 +9,7 @@ NOTE = "Typed out by scripts/write_path_schematics.py; edit the script, not this
 
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
+
 class Sheet:
     def __init__(self, title, ports):
         self.lines = [HEAD.rstrip('\n'), f"T {{{title}}} 0 -420 0 0 0.4 0.4 {{}}",
@@ -48,13 +49,16 @@ class Sheet:
     def text(self):
         return "\n".join(self.lines) + "\n"
 
+
 def inverter(a, y, wp, wn, l=0.15):
     return [('p', y, a, 'VDD', wp, l), ('n', y, a, 'VSS', wn, l)]
+
 
 def nand3(a, b, c, y, wp, wn, stem, wpa=None):
     """a is the input nearest the output."""
     return [('p', y, a, 'VDD', wpa or wp, 0.15), ('p', y, b, 'VDD', wp, 0.15), ('p', y, c, 'VDD', wp, 0.15),
             ('n', y, a, stem + '1', wn, 0.15), ('n', stem + '1', b, stem + '2', wn, 0.15), ('n', stem + '2', c, 'VSS', wn, 0.15)]
+
 
 def symbol(ports):
     left = [p for p in ports if p[0] not in ('VDD', 'VSS')]
@@ -99,6 +103,7 @@ def rowdriver():
     s.group('WWLB driver: 17 gate pfets\nand 11.1 fF', inverter('G', 'WWLB', 6, 4), 2)
     return {'sumac_rowdriver.sch': s.text(), 'sumac_rowdriver.sym': symbol(ports)}
 
+
 def writedriver():
     ports = [('D', 'ipin'), ('WEN', 'ipin'), ('WBL', 'opin'), ('VDD', 'iopin'), ('VSS', 'iopin')]
     s = Sheet('Write driver: WBL = D & WEN', ports)
@@ -107,9 +112,11 @@ def writedriver():
     s.group('WBL driver: 16 b7 write gates and 8 fF\nwithin 0.7 ns of WEN at ss, and holds WBL\nwhile the cells draw charge', inverter('DN', 'WBL', 6, 3), 2)
     return {'sumac_writedriver.sch': s.text(), 'sumac_writedriver.sym': symbol(ports)}
 
+
 # starving strengths from the tuning at tt (code k: nfet footer L, pfet header W and L)
 FOOTER_L = [0.345, 0.47, 0.68, 1.05, 1.54, 2.34, 3.61, 5.75]
 HEADER = [(0.56, 0.15), (0.42, 0.155), (0.42, 0.23), (0.42, 0.345), (0.42, 0.51), (0.42, 0.78), (0.42, 1.20), (0.42, 1.92)]
+
 
 def pulse():
     ports = [('WEN', 'ipin'), ('C0', 'ipin'), ('C1', 'ipin'), ('C2', 'ipin'), ('WPULSE', 'opin'), ('VDD', 'iopin'), ('VSS', 'iopin')]
