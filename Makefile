@@ -43,6 +43,8 @@ check:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 test: all check
+	@echo "Open items, from signoff/pending:"
+	@grep -v '^#' signoff/pending | grep .
 	signoff run signoff/sumac.toml
 
 clean:

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Types out cells b1 to b7 from the hand-drawn b0: only the write gate's widths change."""
 
-import argparse
 import re
-import sys
-from pathlib import Path
+
+import typed_out
 
 BITS = 8
 STEP_UM = 0.21
@@ -38,21 +37,5 @@ def files(folder):
     return made
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--check", action="store_true", help="compare with the files in the folder and write nothing")
-    args = parser.parse_args()
-    stale = []
-    for name, text in files(args.folder).items():
-        path = args.folder / name
-        if not args.check:
-            path.write_text(text)
-        elif not path.exists() or path.read_text() != text:
-            stale.append(name)
-    if stale:
-        sys.exit(f"out of date in {args.folder}: {', '.join(stale)}; run scripts/graded_cells.py {args.folder}")
-
-
 if __name__ == "__main__":
-    main()
+    typed_out.main(__doc__, files, "scripts/graded_cells.py")

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Types out the regular SPICE above the leaf cells: array, replica column, core and their wire loads."""
 
-import argparse
-import difflib
-import sys
-from pathlib import Path
+import typed_out
 
 ROWS = 16
 COLUMNS = 16
@@ -151,31 +148,12 @@ def core_wire_lengths():
     return lengths
 
 
-def files():
+def files(folder):
     made = {}
     for part in (array_files, replica_files, core_files):
         made.update(part())
     return {f"{name}.spice": text for name, text in made.items()}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--check", action="store_true", help="compare with the files in the folder and write nothing")
-    args = parser.parse_args()
-
-    stale = []
-    for name, text in files().items():
-        path = args.folder / name
-        if not args.check:
-            path.write_text(text)
-        elif not path.exists() or path.read_text() != text:
-            old = path.read_text().splitlines() if path.exists() else []
-            sys.stdout.writelines(line + "\n" for line in difflib.unified_diff(old, text.splitlines(), str(path), "generated", lineterm="", n=0))
-            stale.append(name)
-    if stale:
-        sys.exit(f"out of date in {args.folder}: {', '.join(stale)}; run scripts/netlist_core.py {args.folder}")
-
-
 if __name__ == "__main__":
-    main()
+    typed_out.main(__doc__, files, "scripts/netlist_core.py")

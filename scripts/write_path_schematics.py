@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Types out the xschem schematics and symbols of the row driver, write driver and write-pulse generator."""
 
-import argparse
-import sys
-from pathlib import Path
+import typed_out
 
 NOTE = "Typed out by scripts/write_path_schematics.py; edit the script, not this file."
 
@@ -148,22 +146,12 @@ def pulse():
     return {'sumac_pulse.sch': s.text(), 'sumac_pulse.sym': symbol(ports)}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--check", action="store_true", help="compare with the files in the folder and write nothing")
-    args = parser.parse_args()
-    stale = []
+def files(folder):
+    made = {}
     for block in (rowdriver, writedriver, pulse):
-        for name, text in block().items():
-            path = args.folder / name
-            if not args.check:
-                path.write_text(text)
-            elif not path.exists() or path.read_text() != text:
-                stale.append(name)
-    if stale:
-        sys.exit(f"out of date in {args.folder}: {', '.join(stale)}; run scripts/write_path_schematics.py {args.folder}")
+        made.update(block())
+    return made
 
 
 if __name__ == "__main__":
-    main()
+    typed_out.main(__doc__, files, "scripts/write_path_schematics.py")

@@ -32,24 +32,30 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), run
-by `signoff run signoff/sumac.toml` unless the row names another run. The Python model is not built
-yet, so no figure here comes from it.
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), in the
+CI run of `signoff run signoff/sumac.toml` on this version. The Python model is not built yet, so no
+figure here comes from a model. Where a row is held at every corner, the worst corner is given.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| Checkerboard and inverse, 256 bits | 0 errors | 0 | tt | macro |
-| Calibration cycles from reset | at most 128 | 23 | tt | macro |
-| Calibration fail flag | 0 | 0 | tt | macro |
-| Kept write-pulse code | | 3 | tt | macro |
+| Checkerboard and inverse, 256 bits, bit errors | 0 | 0 | every corner | macro |
+| Calibration cycles from reset | at most 128 | 16 to 23 | every corner | macro |
+| Calibration fail flag | 0 | 0 | every corner | macro |
+| Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro |
 | Supply current, alternating reads and writes | at most 150 uA | 149 uA, core only | tt | macro |
-| Standby current (stretch) | at most 5 uA | 0.18 uA at tt | ff | macro |
-| Read access, CLK to DOUT | at most 8 ns | 1.21 ns | tt | access |
-| Sense offset sigma, 200 samples | at most 8 mV | 4.9 mV | tt, 1.4 V | saoffset |
-| MSB write failures, 200 samples | 0 | see signoff/pending | ss, sf, fs | msbwrite |
-| Calibration logic testbench | 0 failures | 0 | | rtl |
+| Standby current (stretch row) | at most 5 uA | 25 uA, not met | ff, 1.8 V, 85 C | macro |
+| Read access, CLK to DOUT | at most 8 ns | 2.82 ns (1.21 ns at tt) | ss | access |
+| RBL and DRBL apart at sense enable, stored 1 and 0 | at least 150 mV | 830 mV and 302 mV | fs | access |
+| Sense offset sigma, 200 samples | at most 8 mV | 5.1 mV | ff, 1.4 V | saoffset |
+| MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite |
+| Replica's first passing code | at most 6 | 2 | every corner | pulse |
+| Smallest code step | at least 1.3 | 1.36 | sf | pulse |
+| b0's minimum pulse over the far-end wordline edge | at least 3 | 5.5 | ff | pulse |
+| b7's minimum pulse over b0's | at most 0.6 | 0.68, not met | sf | pulse |
+| WWL to WWLB skew | at most 100 ps | 25 ps | ss | pulse |
+| Calibration logic testbench failures | 0 | 0 | | rtl |
 | Reset test, unknown outputs | 0 | 0 | | rtl |
-| Controller routed, violations | 0 | 0 | | flow |
+| Controller routing violations | 0 | 0 | | flow |
 | Controller setup and hold slack | at least 0 | 0.40 ns and 0.18 ns | ss_n40C_1v40, ff_n40C_1v95 | flow |
 
 The calibration controller runs in ngspice through d_cosim, which draws no supply current, so the
