@@ -1,6 +1,7 @@
 """Writing or checking the files that a script types out."""
 
 import argparse
+import difflib
 import sys
 from pathlib import Path
 
@@ -17,6 +18,8 @@ def main(description, files, script):
         if not args.check:
             path.write_text(text)
         elif not path.exists() or path.read_text() != text:
+            old = path.read_text().splitlines() if path.exists() else []
+            sys.stdout.writelines(line + "\n" for line in difflib.unified_diff(old, text.splitlines(), str(path), "typed out", lineterm="", n=0))
             stale.append(name)
     if stale:
         sys.exit(f"out of date in {args.folder}: {', '.join(stale)}; run {script} {args.folder}")
