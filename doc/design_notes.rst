@@ -104,6 +104,13 @@ and an inverter sized for 25 read gates now keep them within about 10 ps.
 *Dummy slope.* Two cell read stacks in series discharged DRBL at 0.51 to 0.58 of a cell's slope, and
 higher at 1.8 V. The lower read nfet is lengthened to 0.45 um, which gives 0.47 to 0.54 on the tile.
 
+*Dummy bitline drop.* A first planted fault drew the dummy stack's lower nfet 4.5 um long in place of
+0.45 um, and the access testbench hardly moved (stored-0 margin 454 mV down to 366 mV at tt). Most of
+the DRBL drop at sense enable is charge shared into the stack's internal nodes, which sit at 0 V
+before DRWL rises, not the stack's discharge. The planted fault now ties the dummy gate low, which
+the stored-0 margin row catches at every corner. The charge-sharing share of the reference is open
+and is to be looked at with the read-yield sweep.
+
 *Latch clock skew.* CLKL to CLKLB skew was 110 ps at ss, and resized clock stages bring it to 25 ps.
 
 Supply current
