@@ -47,8 +47,7 @@ def array_files():
     for row in range(ROWS):
         for column in range(COLUMNS):
             body.append(f"Xcell_r{row}_c{column} WBL{column} RBL{column} WWL{row} WWLB{row} RWL{row} VDD VSS {cell_name(column)}")
-    body += ["", "* wire loads", f"Xwires {' '.join(bitlines + wordlines)} VSS sumac_array_wires"]
-    array = subcircuit("sumac_array", ports, body, ["sumac_array_wires"])
+    array = subcircuit("sumac_array", ports, body)
 
     wires_body = ["* bitlines over 16 rows"]
     wires_body += [wire(net, net, ROWS * CELL_HEIGHT) for net in bitlines]
@@ -63,8 +62,7 @@ def replica_files():
     ports = ["WBL", "RBL"] + wordlines + ["VDD", "VSS"]
     body = ["* minimum-width cells, one a row"]
     body += [f"Xcell_r{row} WBL RBL WWL{row} WWLB{row} RWL{row} VDD VSS sumac_cell_b0" for row in range(ROWS)]
-    body += ["", "* wire loads", f"Xwires WBL RBL {' '.join(wordlines)} VSS sumac_replica_wires"]
-    replica = subcircuit("sumac_replica", ports, body, ["sumac_replica_wires"])
+    replica = subcircuit("sumac_replica", ports, body)
 
     wires_body = [wire(net, net, ROWS * CELL_HEIGHT) for net in ("WBL", "RBL")]
     wires_body += [wire(net, net, CELL_WIDTHS[0]) for net in wordlines]
@@ -110,8 +108,12 @@ def core_files():
         body.append(f"Xsense{column} rbl{column} drbl{column} drwl preb sae Q{column} VDD VSS sumac_sense")
 
     loaded = core_wire_lengths()
-    body += ["", "* wire loads", f"Xwires {' '.join(loaded)} VSS sumac_core_wires"]
-    core = subcircuit("sumac_core", ports, body, ["sumac_array", "sumac_replica", "sumac_core_wires"])
+    body += ["", "* wire loads",
+             f"Xarray_wires {' '.join(bus('wbl', COLUMNS) + bus('rbl', COLUMNS))} {wordlines} VSS sumac_array_wires",
+             f"Xreplica_wires wbl{REPLICA} rbl{REPLICA} {wordlines} VSS sumac_replica_wires",
+             f"Xwires {' '.join(loaded)} VSS sumac_core_wires"]
+    parts = ["sumac_array", "sumac_replica", "sumac_array_wires", "sumac_replica_wires", "sumac_core_wires"]
+    core = subcircuit("sumac_core", ports, body, parts)
 
     wires_body = [wire(net, net, microns) for net, microns in loaded.items()]
     wires = subcircuit("sumac_core_wires", list(loaded) + ["VSS"], wires_body)

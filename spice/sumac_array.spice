@@ -1,6 +1,5 @@
 * Typed out by scripts/netlist_core.py; edit the script, not this file.
 
-.include sumac_array_wires.spice
 .subckt sumac_array WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS
 * cells
 Xcell_r0_c0 WBL0 RBL0 WWL0 WWLB0 RWL0 VDD VSS sumac_cell_b0
@@ -259,7 +258,4 @@ Xcell_r15_c12 WBL12 RBL12 WWL15 WWLB15 RWL15 VDD VSS sumac_cell_b4
 Xcell_r15_c13 WBL13 RBL13 WWL15 WWLB15 RWL15 VDD VSS sumac_cell_b5
 Xcell_r15_c14 WBL14 RBL14 WWL15 WWLB15 RWL15 VDD VSS sumac_cell_b6
 Xcell_r15_c15 WBL15 RBL15 WWL15 WWLB15 RWL15 VDD VSS sumac_cell_b7
-
-* wire loads
-Xwires WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VSS sumac_array_wires
 .ends sumac_array

@@ -1,6 +1,5 @@
 * Typed out by scripts/netlist_core.py; edit the script, not this file.
 
-.include sumac_replica_wires.spice
 .subckt sumac_replica WBL RBL WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS
 * minimum-width cells, one a row
 Xcell_r0 WBL RBL WWL0 WWLB0 RWL0 VDD VSS sumac_cell_b0
@@ -19,7 +18,4 @@ Xcell_r12 WBL RBL WWL12 WWLB12 RWL12 VDD VSS sumac_cell_b0
 Xcell_r13 WBL RBL WWL13 WWLB13 RWL13 VDD VSS sumac_cell_b0
 Xcell_r14 WBL RBL WWL14 WWLB14 RWL14 VDD VSS sumac_cell_b0
 Xcell_r15 WBL RBL WWL15 WWLB15 RWL15 VDD VSS sumac_cell_b0
-
-* wire loads
-Xwires WBL RBL WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWLB0 WWLB1 WWLB2 WWLB3 WWLB4 WWLB5 WWLB6 WWLB7 WWLB8 WWLB9 WWLB10 WWLB11 WWLB12 WWLB13 WWLB14 WWLB15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VSS sumac_replica_wires
 .ends sumac_replica
