@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl macro test check clean
+.PHONY: all generated netlists rtl layout macro test check clean
 
-all: generated netlists rtl
+all: generated netlists rtl layout
 
 # Leaf cells
 # xschem exits 1 without a ~/.xschem folder, and several starting at once can cut a netlist short.
@@ -34,6 +34,17 @@ rtl: $(BUILD)/rtl/sumac_cal_cosim.vvp
 $(BUILD)/rtl/sumac_cal_cosim.vvp: rtl/sumac_cal.sv bench/sumac_cal_cosim.v
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Drawn blocks: each Magic script writes its GDS into the folder that it runs in
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(filter sumac_array sumac_replica sumac_sense,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
 # Main job: the whole macro at one corner
 macro: all
