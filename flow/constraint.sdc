@@ -1,7 +1,7 @@
 # Timing constraints for sumac_cal
 set period 20.0
-set core_ports [get_ports {core_addr[*] core_we core_ce core_din[*] code[*]}]
-set external_inputs [get_ports {addr[*] we ce din[*]}]
+set core_ports [get_ports {core_addr[*] core_we core_ce core_replica_d code[*]}]
+set external_inputs [get_ports {addr[*] we ce}]
 
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]

@@ -10,12 +10,11 @@ module sumac_cal_reset_tb;
   logic [3:0]  addr;
   logic        we;
   logic        ce;
-  logic [15:0] din;
   logic        replica_q;
   logic [3:0]  core_addr;
   logic        core_we;
   logic        core_ce;
-  logic [16:0] core_din;
+  logic        core_replica_d;
   logic [2:0]  code;
   logic        ready;
   logic        cal_fail;
@@ -36,7 +35,7 @@ module sumac_cal_reset_tb;
   always @(posedge clk)
     if (core_ce === 1'b1 && core_addr === 4'd15) begin
       if (core_we === 1'b1) begin
-        if (code >= 3'd3) stored <= core_din[16];
+        if (code >= 3'd3) stored <= core_replica_d;
       end else begin
         replica_q <= #3 stored;
       end
@@ -48,7 +47,7 @@ module sumac_cal_reset_tb;
   int samples = 0;
 
   function automatic int count_unknown();
-    return $isunknown(core_addr) + $isunknown(core_we) + $isunknown(core_ce) + $isunknown(core_din)
+    return $isunknown(core_addr) + $isunknown(core_we) + $isunknown(core_ce) + $isunknown(core_replica_d)
            + $isunknown(code) + $isunknown(ready) + $isunknown(cal_fail);
   endfunction
 
@@ -77,12 +76,11 @@ module sumac_cal_reset_tb;
     addr = 4'd9;
     we = 1'b1;
     ce = 1'b0;
-    din = 16'h5aa5;
     wait (ready === 1'b1);
     #(PERIOD * 8);
 
     // Reset again from READY with unknown inputs, which READY must block at once
-    {addr, we, ce, din} = 'x;
+    {addr, we, ce} = 'x;
     rst_n = 1'b0;
     #(PERIOD * 4);
     rst_n = 1'b1;

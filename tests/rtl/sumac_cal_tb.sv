@@ -13,12 +13,11 @@ module sumac_cal_tb;
   logic [3:0]  addr = 4'd0;
   logic        we = 1'b0;
   logic        ce = 1'b0;
-  logic [15:0] din = 16'd0;
   logic        replica_q;
   logic [3:0]  core_addr;
   logic        core_we;
   logic        core_ce;
-  logic [16:0] core_din;
+  logic        core_replica_d;
   logic [2:0]  code;
   logic        ready;
   logic        cal_fail;
@@ -29,31 +28,50 @@ module sumac_cal_tb;
 
   // Replica column model
   // A write lands only at a code at or above the threshold, and a failed write leaves the cell alone.
+  // With a marginal code set, a write at the code just below the threshold is left half done, and
+  // only a read in the very next cycle finishes it, as the read nfet's lift on QB does in the cell.
   // Read data appears READ_DELAY after the edge and holds until the next read, as the sense latch does.
   int   threshold;
+  bit   marginal;
   bit   stuck;
   logic stuck_value;
   logic stored;
+  bit   pending;
+  logic pending_value;
 
   logic [4:0] trace [0:127];
+  int         trace_cycle [0:127];
   int         trace_length;
   int         protocol_errors;
+  int         cycle;
 
   always @(posedge clk) begin
+    cycle++;
     if (rst_n === 1'b1 && ready !== 1'b1) begin
       if (core_ce !== 1'b0 && core_ce !== 1'b1) protocol_errors++;
       if (core_ce === 1'b1) begin
         if (core_addr !== 4'd15) protocol_errors++;
-        if (core_din[15:0] !== {16{core_din[16]}}) protocol_errors++;
-        if ($isunknown(core_we) || $isunknown(core_din[16]) || $isunknown(code)) protocol_errors++;
-        if (trace_length < 128) trace[trace_length] = {core_we, core_din[16], code};
+        if ($isunknown(core_we) || $isunknown(core_replica_d) || $isunknown(code)) protocol_errors++;
+        if (trace_length < 128) begin
+          trace[trace_length] = {core_we, core_replica_d, code};
+          trace_cycle[trace_length] = cycle;
+        end
         trace_length++;
       end
     end
 
+    if (pending && core_ce === 1'b1 && core_we === 1'b0 && core_addr === 4'd15)
+      stored = pending_value;
+    pending = 0;
+
     if (core_ce === 1'b1 && core_addr === 4'd15) begin
       if (core_we === 1'b1) begin
-        if (!stuck && code >= threshold) stored <= core_din[16];
+        if (!stuck && code >= threshold) begin
+          stored = core_replica_d;
+        end else if (!stuck && marginal && code == threshold - 1) begin
+          pending = 1;
+          pending_value = core_replica_d;
+        end
       end else begin
         replica_q <= #(READ_DELAY) (stuck ? stuck_value : stored);
       end
@@ -61,7 +79,7 @@ module sumac_cal_tb;
   end
 
   // Core-side outputs, READY and CAL_FAIL may move only on a falling edge, outside reset
-  always @(core_addr, core_we, core_ce, core_din, code)
+  always @(core_addr, core_we, core_ce, core_replica_d, code)
     if (rst_n === 1'b1 && ready !== 1'b1 && $time % PERIOD != 0) protocol_errors++;
 
   always @(ready, cal_fail, code)
@@ -76,7 +94,6 @@ module sumac_cal_tb;
     addr = 4'($random(seed));
     we = 1'($random(seed));
     ce = 1'($random(seed));
-    din = 16'($random(seed));
   end
 
   // Gated clock activity
@@ -102,12 +119,15 @@ module sumac_cal_tb;
 
   // Reset in the high phase, set up the model, release 5 ns after a rising edge
   task automatic start_calibration(input int first_good_code, input bit cell_stuck,
-                                   input logic stuck_at, input logic stored_start);
+                                   input logic stuck_at, input logic stored_start,
+                                   input bit marginal_below = 0);
     @(posedge clk);
     #3 rst_n = 1'b0;
     #1 check(ready === 1'b0 && core_ce === 1'b0 && cal_fail === 1'b0,
              "reset clears READY, CAL_FAIL and the core's CE at once");
     threshold = first_good_code;
+    marginal = marginal_below;
+    pending = 0;
     stuck = cell_stuck;
     stuck_value = stuck_at;
     stored = stored_start;
@@ -126,7 +146,7 @@ module sumac_cal_tb;
     end
   endtask
 
-  // Sequence W0, R, W1, R, W0, R for every code tried
+  // Sequence W0, idle, R, W1, idle, R, W0, idle, R, idle for every code tried
   task automatic check_trace(input int codes_tried);
     bit sequence_ok;
     logic [4:0] expected;
@@ -139,17 +159,20 @@ module sumac_cal_tb;
       endcase
       if (i % 2 == 1) begin
         if (trace[i][4] !== 1'b0 || trace[i][2:0] !== expected[2:0]) sequence_ok = 0;
+        if (trace_cycle[i] - trace_cycle[i - 1] != 2) sequence_ok = 0;
       end else if (trace[i] !== expected) begin
         sequence_ok = 0;
       end
+      if (i % 6 == 0 && i > 0 && trace_cycle[i] - trace_cycle[i - 1] != 2) sequence_ok = 0;
+      if (i % 2 == 0 && i % 6 != 0 && trace_cycle[i] - trace_cycle[i - 1] != 1) sequence_ok = 0;
     end
-    check(sequence_ok, $sformatf("%0d accesses, expected W0 R W1 R W0 R at codes 0 to %0d",
+    check(sequence_ok, $sformatf("%0d accesses, expected W0 idle R W1 idle R W0 idle R at codes 0 to %0d",
                                  trace_length, codes_tried - 1));
   endtask
 
   // One full calibration with its result checked
   task automatic calibrate(input int first_good_code, input bit cell_stuck, input logic stuck_at,
-                           input logic stored_start);
+                           input logic stored_start, input bit marginal_below = 0);
     int cycles;
     int codes_tried;
     bit expect_fail;
@@ -159,13 +182,13 @@ module sumac_cal_tb;
     codes_tried = expect_fail ? 8 : first_good_code + 1;
     expected_code = (expect_fail || first_good_code >= 6) ? 3'd7 : 3'(first_good_code + 1);
 
-    start_calibration(first_good_code, cell_stuck, stuck_at, stored_start);
+    start_calibration(first_good_code, cell_stuck, stuck_at, stored_start, marginal_below);
     wait_ready(cycles);
 
     check(ready === 1'b1, $sformatf("READY within %0d cycles", MAX_CYCLES));
-    check(cycles == 7 * codes_tried + 3,
-          $sformatf("READY after %0d cycles, expected %0d", cycles, 7 * codes_tried + 3));
-    check(cycles <= 60, "calibration within 60 cycles");
+    check(cycles == 10 * codes_tried + 3,
+          $sformatf("READY after %0d cycles, expected %0d", cycles, 10 * codes_tried + 3));
+    check(cycles <= 83, "calibration within 83 cycles");
     check(code === expected_code, $sformatf("code %0d, expected %0d", code, expected_code));
     check(cal_fail === expect_fail, $sformatf("CAL_FAIL %b, expected %b", cal_fail, expect_fail));
     check(protocol_errors == 0, $sformatf("%0d protocol errors at the core side", protocol_errors));
@@ -195,6 +218,12 @@ module sumac_cal_tb;
     new_case("stuck at 1");
     calibrate(0, 1, 1'b1, 1'b1);
 
+    // A write one code short of the threshold must not pass on the strength of the read after it
+    for (int t = 1; t < 7; t += 2) begin
+      new_case($sformatf("marginal write below threshold %0d", t));
+      calibrate(t, 0, 1'b0, 1'b1, 1);
+    end
+
     // Pass-through after READY
     new_case("pass-through");
     calibrate(2, 0, 1'b0, 1'b1);
@@ -203,14 +232,14 @@ module sumac_cal_tb;
     repeat (32) begin
       @(negedge clk);
       #3;
-      if (core_addr !== addr || core_we !== we || core_ce !== ce || core_din !== {1'b0, din})
+      if (core_addr !== addr || core_we !== we || core_ce !== ce || core_replica_d !== 1'b0)
         pass_ok = 0;
       @(posedge clk);
       #1;
-      if (core_addr !== addr || core_we !== we || core_ce !== ce || core_din !== {1'b0, din})
+      if (core_addr !== addr || core_we !== we || core_ce !== ce || core_replica_d !== 1'b0)
         pass_ok = 0;
     end
-    check(pass_ok, "ADDR, WE, CE and DIN reach the core, replica data 0");
+    check(pass_ok, "ADDR, WE and CE reach the core, replica data 0");
     check(code === kept_code && ready === 1'b1 && cal_fail === 1'b0,
           "code, READY and CAL_FAIL hold during external access");
     check(protocol_errors == 0, $sformatf("%0d protocol errors during external access", protocol_errors));
@@ -227,7 +256,7 @@ module sumac_cal_tb;
       @(negedge clk);
       replica_q = ~replica_q;
     end
-    check(edges_during >= 7 * 5, $sformatf("%0d controller clock edges while calibrating", edges_during));
+    check(edges_during >= 10 * 5, $sformatf("%0d controller clock edges while calibrating", edges_during));
     check(gated_edges == 0, $sformatf("%0d controller clock edges after READY", gated_edges));
     check(code === kept_code && ready === 1'b1, "state held with the clock stopped");
     check(protocol_errors == 0, $sformatf("%0d protocol errors with the clock stopped", protocol_errors));
@@ -247,8 +276,8 @@ module sumac_cal_tb;
     stored = 1'b1;
     #5 rst_n = 1'b1;
     wait_ready(cycles);
-    check(ready === 1'b1 && cycles == 7 * 6 + 3,
-          $sformatf("READY %0d cycles after the second release, expected %0d", cycles, 7 * 6 + 3));
+    check(ready === 1'b1 && cycles == 10 * 6 + 3,
+          $sformatf("READY %0d cycles after the second release, expected %0d", cycles, 10 * 6 + 3));
     check(code === 3'd6 && cal_fail === 1'b0, $sformatf("code %0d after restart, expected 6", code));
     check(protocol_errors == 0, $sformatf("%0d protocol errors after restart", protocol_errors));
     check_trace(6);
