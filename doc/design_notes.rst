@@ -42,8 +42,36 @@ where the write nfet stops conducting and the weak nfet holds against the pfet a
 write a 1. The b0 write pfet is now 0.84 um, and both write-gate widths grow by 0.21 um a bit position.
 
 *Read bump.* With a read nfet of minimum length the bump on QB was 165 mV at tt and 195 mV at ff,
-against 150 mV. The read nfet is now 0.35 um long. Scratch runs of the cell give 127 mV at tt and
-135 mV at ff, and 46 uA of read current at ss (39 uA at -3 sigma over 200 samples).
+against 150 mV, in scratch runs of the cell. The read nfet is now 0.35 um long.
+
+*Cell testbench.* The cell testbench holds b0 and b7 at Q = 1 for 40 ns against WBL = 0 with the
+write gate off, then reads both on one row. RWL rises in 100 ps through 200 ohm, and each RBL is
+precharged and loaded by a sense tile, the column's other 15 read drains and 8 fF of wire. The read
+bump is the larger of the two cells' peak rise on QB, and the read current is b0's peak current into
+RBL. The figures below come from the schematic, one run of ``signoff sim signoff/sumac.toml cell
+--corner X --samples 0`` at each corner.
+
+======  ==============  =================  =====================
+Corner  Read bump (mV)  Read current (uA)  Lowest Q at hold (mV)
+======  ==============  =================  =====================
+tt      118             96.8               1800
+ss      74              44.4               1400
+ff      125             101.2              1791
+sf      84              62.2               1400
+fs      74              46.0               1400
+======  ==============  =================  =====================
+
+Over 200 mismatch samples at ss (``--corner ss --samples 200``) the read current has a mean of 44.3 uA
+and a sigma of 2.11 uA, so mean less 3 sigma is 38.0 uA against 10 uA. A 200-sample run at ff gives a
+bump of 127 mV mean, a sigma of 3.1 mV and at most 136 mV. At ff b7's Q settles 8.9 mV below VDD
+within about 10 ns, and no ff sample lost more than 11.3 mV.
+
+The earlier scratch runs gave 127 mV at tt and 135 mV at ff, 46 uA at ss and 39 uA at -3 sigma. The
+same testbench with each RBL held at VDD by a source gives 126 mV at tt and 135 mV at ff, which suggests
+that the scratch runs held RBL at VDD, while here RBL falls during the read. The RWL edge is sharper
+than the row driver's (140 to 280 ps, 10 to 90%, in a scratch run into the same RWL load), and a
+300 ps ramp lowers the bump at ff from 125 mV to 122 mV, so the bump is on the safe side. The same
+ramp lowers the read current at ff from 101 uA to 98 uA, far above the 10 uA budget either way.
 
 *Slow settling.* The long weak devices couple QB into Q, so a write close to the minimum pulse settles
 only after 10 to 20 ns. The minimum passing pulse is therefore judged on QB at the end of a 20 ns
