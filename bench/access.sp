@@ -77,12 +77,16 @@ Cq16 q16 0 20f
 .ic v(xcore.xsense15.q)=0 v(xcore.xsense15.qb)={vdd} v(xcore.xsense16.q)={vdd} v(xcore.xsense16.qb)=0
 
 .control
-save v(vdd) v(clk) v(q15) v(q16) v(xcore.sae) v(xcore.rbl15) v(xcore.drbl15) v(xcore.rbl16) v(xcore.drbl16)
+save v(vdd) v(clk) v(q15) v(q16) v(xcore.sae) v(xcore.drwl) v(xcore.rbl15) v(xcore.drbl15) v(xcore.rbl16) v(xcore.drbl16)
 tran 0.1n 28n
 
 * read edge and sense enable
 meas tran t_read when v(clk)={vdd/2} rise=2
 meas tran t_sae when v(xcore.sae)={vdd/2} rise=1 from=t_read
+meas tran t_sae_low when v(xcore.sae)={0.1*vdd} rise=1 from=t_read
+meas tran t_sae_high when v(xcore.sae)={0.9*vdd} rise=1 from=t_read
+let sae_edge_ps = (t_sae_high - t_sae_low)*1e12
+echo "sae_edge_ps = $&sae_edge_ps"
 meas tran supply find v(vdd) at=t_read
 
 * data out: column 15 rises to 1, column 16 falls to 0
@@ -119,10 +123,28 @@ else
 end
 echo "read_errors = $&read_errors"
 
-let diff_one_mv = abs(rbl_one - drbl_one)*1000
-let diff_zero_mv = abs(rbl_zero - drbl_zero)*1000
+* Margins are signed: positive when RBL is on the side of DRBL that reads correctly.
+let diff_one_mv = (drbl_one - rbl_one)*1000
+let diff_zero_mv = (rbl_zero - drbl_zero)*1000
 echo "diff_one_mv = $&diff_one_mv"
 echo "diff_zero_mv = $&diff_zero_mv"
+
+* Dummy bitline slope against a stored 1's RBL, while RBL falls from 100 to 300 mV below
+* the precharge. DRBL must still be discharging at the end of the window.
+meas tran rbl_start find v(xcore.rbl15) at=t_read
+let level_a = rbl_start - 0.1
+let level_b = rbl_start - 0.3
+meas tran t_a when v(xcore.rbl15)=$&level_a fall=1 from=t_read
+meas tran t_b when v(xcore.rbl15)=$&level_b fall=1 from=t_read
+meas tran t_freeze when v(xcore.drwl)={vdd/2} fall=1 from=t_read
+meas tran drbl_a find v(xcore.drbl15) at=t_a
+meas tran drbl_b find v(xcore.drbl15) at=t_b
+if t_b lt t_freeze
+  let drbl_slope_ratio = (drbl_a - drbl_b)/0.2
+  echo "drbl_slope_ratio = $&drbl_slope_ratio"
+else
+  echo "error: DRBL is frozen before RBL has fallen 300 mV"
+end
 
 * Access time only when both outputs changed to the stored data.
 if read_errors eq 0

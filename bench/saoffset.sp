@@ -11,13 +11,27 @@ SUMAC sense tile: input offset at the sensing common mode
 * supply
 Vdd vdd 0 {vdd}
 
-* precharge and dummy wordline held off, sense enable edge of 100 ps
+* precharge and dummy wordline held off
 Vpreb preb_src 0 {vdd}
 Rpreb preb_src preb 200
 Vdrwl drwl_src 0 0
 Rdrwl drwl_src drwl 200
-Vsae sae_src 0 pwl(0 0 0.2n 0 0.3n {vdd})
-Rsae sae_src sae 200
+
+* Sense enable from the core's own timing block in a read cycle, so the edge is the one that
+* the core gives at this corner. TRBL is pulled down as the replica stacks would, and the other
+* 16 tiles load SAE through their tail switches and output resets.
+Vclk clk_src 0 {vdd}
+Rclk clk_src clk 200
+Vwe we_src 0 0
+Rwe we_src we 200
+Vce ce_src 0 {vdd}
+Rce ce_src ce 200
+Vtrbl trbl_src 0 pwl(0 {vdd} 0.05n {vdd} 0.45n 0)
+Rtrbl trbl_src trbl 1k
+Xtiming clk we ce clkl clklb preb_core ren drwl_core sae wen trbl vdd 0 sumac_timing
+Csae sae 0 11.148f
+Xtails 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xresets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 
 * bitline loads: 16 read nfet drains and wire on RBL, wire on DRBL
 * (the tile carries the junctions of DRBL itself)
@@ -32,7 +46,7 @@ Cdout dout 0 20f
 .ic v(rbl)={vcm+vdiff/2} v(drbl)={vcm-vdiff/2}
 
 .control
-save v(vdd) v(dout) v(xsense.outr) v(xsense.outd)
+save v(vdd) v(dout) v(sae) v(xsense.outr) v(xsense.outd)
 set lo = -0.1
 set hi = 0.1
 
@@ -41,14 +55,18 @@ set bracket_lo = 0
 set bracket_hi = 0
 alterparam vdiff = $lo
 reset
-tran 20p 2.5n
+tran 20p 3.2n
+meas tran sae_low when v(sae)={0.1*vdd} rise=1
+meas tran sae_high when v(sae)={0.9*vdd} rise=1
+let sae_edge_ps = (sae_high - sae_low)*1e12
+set sae_edge = "$&sae_edge_ps"
 let dq = v(dout)[length(v(dout))-1]
 if dq gt 0.8*v(vdd)[0]
   set bracket_lo = 1
 end
 alterparam vdiff = $hi
 reset
-tran 20p 2.5n
+tran 20p 3.2n
 let dq = v(dout)[length(v(dout))-1]
 if dq lt 0.2*v(vdd)[0]
   set bracket_hi = 1
@@ -61,7 +79,7 @@ while $n < 11
   set mid = "$&mid"
   alterparam vdiff = $mid
   reset
-  tran 20p 1.3n
+  tran 20p 2.2n
   let split = v(xsense.outr) - v(xsense.outd)
   let one = split[length(split)-1] gt 0
   if one
@@ -83,6 +101,7 @@ end
 if $good eq 1
   let offset = ($lo + $hi)/2*1000
   echo "offset_mv = $&offset"
+  echo "sae_edge_ps = $sae_edge"
 else
   echo "error: the decision does not change within +-100 mV"
 end

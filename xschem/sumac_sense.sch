@@ -16,13 +16,14 @@ C {devices/iopin.sym} 0 -220 0 0 {name=p8 lab=VSS}
 
 T {bitline precharge while PREB is low,
 the same pfet on both lines so that
-their loads stay equal} 200 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -440 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+their loads stay equal; minimum width,
+since 10 ns restores either line} 200 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -440 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -440 0 0 {name=l1 lab=PREB}
 C {devices/lab_pin.sym} 260 -470 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 260 -440 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 260 -410 0 1 {name=l4 lab=RBL}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l5 lab=PREB}
 C {devices/lab_pin.sym} 260 -330 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 260 -300 0 1 {name=l7 lab=VDD}
@@ -32,8 +33,9 @@ T {dummy read stack: two copies of the
 cell's read stack in series, a read nfet
 (0.42/0.35) over a QB pull-down (0.84/0.15);
 only the top one takes DRWL, and the lower
-read nfet is lengthened to 0.45 so that DRBL
-falls at 0.47 to 0.54 of a cell's slope} 440 -720 0 0 0.3 0.3 {}
+read nfet is lengthened to 0.9 so that DRBL
+falls at 0.46 to 0.55 of a stored 1's RBL
+slope in the core at every corner} 440 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -440 0 0 {name=M3 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -440 0 0 {name=l9 lab=DRWL}
 C {devices/lab_pin.sym} 500 -470 0 1 {name=l10 lab=DRBL}
@@ -44,7 +46,7 @@ C {devices/lab_pin.sym} 460 -300 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l14 lab=DA}
 C {devices/lab_pin.sym} 500 -300 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l16 lab=DB}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M5 W=0.42 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -160 0 0 {name=M5 W=0.42 L=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -160 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 500 -190 0 1 {name=l18 lab=DB}
 C {devices/lab_pin.sym} 500 -160 0 1 {name=l19 lab=VSS}
@@ -65,33 +67,34 @@ C {devices/lab_pin.sym} 740 -440 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 740 -410 0 1 {name=l24 lab=VSS}
 
 T {StrongARM input pair, 1.5 um2 each
-at L = 0.5 for 4.7 mV offset sigma,
-and the tail switch} 920 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -440 0 0 {name=M7 W=3 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+for 4.7 mV offset sigma, drawn long
+(1.5/1) to keep the drains on X small;
+the tail switch is half the old size} 920 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -440 0 0 {name=M7 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -440 0 0 {name=l25 lab=RBL}
 C {devices/lab_pin.sym} 980 -470 0 1 {name=l26 lab=X1}
 C {devices/lab_pin.sym} 980 -440 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 980 -410 0 1 {name=l28 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M8 W=3 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M8 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -300 0 0 {name=l29 lab=DRBL}
 C {devices/lab_pin.sym} 980 -330 0 1 {name=l30 lab=X2}
 C {devices/lab_pin.sym} 980 -300 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 980 -270 0 1 {name=l32 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -160 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -160 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l33 lab=SAE}
 C {devices/lab_pin.sym} 980 -190 0 1 {name=l34 lab=TAIL}
 C {devices/lab_pin.sym} 980 -160 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l36 lab=VSS}
 
-T {nfet latch pair, 1 um2 each: the input
-pair gains 2.4 to 3 ahead of it at 1.4 V,
-and more area slows regeneration at ss} 1160 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -440 0 0 {name=M10 W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nfet latch pair, 0.5 um2 each: the input
+pair gains 2.4 to 3 ahead of it at 1.4 V;
+more area costs read energy on 17 tiles} 1160 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -440 0 0 {name=M10 W=2 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l37 lab=OUTD}
 C {devices/lab_pin.sym} 1220 -470 0 1 {name=l38 lab=OUTR}
 C {devices/lab_pin.sym} 1220 -440 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1220 -410 0 1 {name=l40 lab=X1}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M11 W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=M11 W=2 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l41 lab=OUTR}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l42 lab=OUTD}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l43 lab=VSS}
@@ -99,19 +102,20 @@ C {devices/lab_pin.sym} 1220 -270 0 1 {name=l44 lab=X2}
 
 T {pfet latch pair, small: its offset
 is divided by 14 or more at 1.4 V} 1400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -440 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -440 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -440 0 0 {name=l45 lab=OUTD}
 C {devices/lab_pin.sym} 1460 -470 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 1460 -440 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1460 -410 0 1 {name=l48 lab=OUTR}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -300 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -300 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l49 lab=OUTR}
 C {devices/lab_pin.sym} 1460 -330 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1460 -270 0 1 {name=l52 lab=OUTD}
 
-T {StrongARM reset while SAE is low,
-minimum size to keep the SAE load down} 1640 -560 0 0 0.3 0.3 {}
+T {StrongARM reset of the outputs while SAE
+is low; X1 and X2 recharge through the
+latch nfets, which saves their own reset} 1640 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 -440 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 -440 0 0 {name=l53 lab=SAE}
 C {devices/lab_pin.sym} 1700 -470 0 1 {name=l54 lab=VDD}
@@ -122,16 +126,6 @@ C {devices/lab_pin.sym} 1660 -300 0 0 {name=l57 lab=SAE}
 C {devices/lab_pin.sym} 1700 -330 0 1 {name=l58 lab=VDD}
 C {devices/lab_pin.sym} 1700 -300 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1700 -270 0 1 {name=l60 lab=OUTD}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -160 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 -160 0 0 {name=l61 lab=SAE}
-C {devices/lab_pin.sym} 1700 -190 0 1 {name=l62 lab=VDD}
-C {devices/lab_pin.sym} 1700 -160 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1700 -130 0 1 {name=l64 lab=X1}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -20 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 -20 0 0 {name=l65 lab=SAE}
-C {devices/lab_pin.sym} 1700 -50 0 1 {name=l66 lab=VDD}
-C {devices/lab_pin.sym} 1700 -20 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 1700 10 0 1 {name=l68 lab=X2}
 
 T {minimum buffers on the StrongARM outputs:
 both outputs see the same load whatever
@@ -160,12 +154,12 @@ C {devices/lab_pin.sym} 1940 10 0 1 {name=l84 lab=VSS}
 
 T {SR latch, Q = NOR(R, QB), holds the
 result while the StrongARM resets} 2120 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 -440 0 0 {name=M22 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -440 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 -440 0 0 {name=l85 lab=R}
 C {devices/lab_pin.sym} 2180 -470 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2180 -440 0 1 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 2180 -410 0 1 {name=l88 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 -300 0 0 {name=M23 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -300 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 -300 0 0 {name=l89 lab=QB}
 C {devices/lab_pin.sym} 2180 -330 0 1 {name=l90 lab=N1}
 C {devices/lab_pin.sym} 2180 -300 0 1 {name=l91 lab=VDD}
@@ -182,12 +176,12 @@ C {devices/lab_pin.sym} 2180 -20 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 2180 10 0 1 {name=l100 lab=VSS}
 
 T {SR latch, QB = NOR(S, Q)} 2360 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -440 0 0 {name=M26 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -440 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -440 0 0 {name=l101 lab=S}
 C {devices/lab_pin.sym} 2420 -470 0 1 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 2420 -440 0 1 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 2420 -410 0 1 {name=l104 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M27 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -300 0 0 {name=l105 lab=Q}
 C {devices/lab_pin.sym} 2420 -330 0 1 {name=l106 lab=N2}
 C {devices/lab_pin.sym} 2420 -300 0 1 {name=l107 lab=VDD}

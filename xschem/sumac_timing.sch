@@ -131,8 +131,10 @@ C {devices/lab_pin.sym} 740 260 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 740 290 0 1 {name=l80 lab=VSS}
 
 T {read wordline enable to 16 row drivers,
-REN = CLK and RD and DONEB, dropped
-three stages after SAE} 920 -640 0 0 0.3 0.3 {}
+REN = CLK and RD and SD1: it drops one
+stage after the trip, with DRWL, so both
+bitlines stop moving before SAE and a
+stored 1 no longer pulls RBL to 0 V} 920 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -440 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -440 0 0 {name=l81 lab=CLK}
 C {devices/lab_pin.sym} 980 -470 0 1 {name=l82 lab=VDD}
@@ -144,7 +146,7 @@ C {devices/lab_pin.sym} 980 -330 0 1 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 980 -300 0 1 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 980 -270 0 1 {name=l88 lab=RENB}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -160 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 940 -160 0 0 {name=l89 lab=DONEB}
+C {devices/lab_pin.sym} 940 -160 0 0 {name=l89 lab=SD1}
 C {devices/lab_pin.sym} 980 -190 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 980 -160 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l92 lab=RENB}
@@ -159,7 +161,7 @@ C {devices/lab_pin.sym} 980 90 0 1 {name=l98 lab=E1}
 C {devices/lab_pin.sym} 980 120 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 980 150 0 1 {name=l100 lab=E2}
 C {sky130_fd_pr/nfet_01v8.sym} 960 260 0 0 {name=M26 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 940 260 0 0 {name=l101 lab=DONEB}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l101 lab=SD1}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l102 lab=E2}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l104 lab=VSS}
@@ -399,39 +401,6 @@ C {devices/lab_pin.sym} 2180 510 0 1 {name=l246 lab=SAE}
 C {devices/lab_pin.sym} 2180 540 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 2180 570 0 1 {name=l248 lab=VSS}
 
-T {hold-off: REN falls three stages after
-SAE; the bitlines then hold their levels
-for the StrongARM} 2360 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -440 0 0 {name=M63 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -440 0 0 {name=l249 lab=SAE}
-C {devices/lab_pin.sym} 2420 -470 0 1 {name=l250 lab=VDD}
-C {devices/lab_pin.sym} 2420 -440 0 1 {name=l251 lab=VDD}
-C {devices/lab_pin.sym} 2420 -410 0 1 {name=l252 lab=H1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=M64 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -300 0 0 {name=l253 lab=SAE}
-C {devices/lab_pin.sym} 2420 -330 0 1 {name=l254 lab=H1}
-C {devices/lab_pin.sym} 2420 -300 0 1 {name=l255 lab=VSS}
-C {devices/lab_pin.sym} 2420 -270 0 1 {name=l256 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=M65 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -160 0 0 {name=l257 lab=H1}
-C {devices/lab_pin.sym} 2420 -190 0 1 {name=l258 lab=VDD}
-C {devices/lab_pin.sym} 2420 -160 0 1 {name=l259 lab=VDD}
-C {devices/lab_pin.sym} 2420 -130 0 1 {name=l260 lab=H2}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -20 0 0 {name=M66 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -20 0 0 {name=l261 lab=H1}
-C {devices/lab_pin.sym} 2420 -50 0 1 {name=l262 lab=H2}
-C {devices/lab_pin.sym} 2420 -20 0 1 {name=l263 lab=VSS}
-C {devices/lab_pin.sym} 2420 10 0 1 {name=l264 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 120 0 0 {name=M67 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 120 0 0 {name=l265 lab=H2}
-C {devices/lab_pin.sym} 2420 90 0 1 {name=l266 lab=VDD}
-C {devices/lab_pin.sym} 2420 120 0 1 {name=l267 lab=VDD}
-C {devices/lab_pin.sym} 2420 150 0 1 {name=l268 lab=DONEB}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 260 0 0 {name=M68 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 260 0 0 {name=l269 lab=H2}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l270 lab=DONEB}
-C {devices/lab_pin.sym} 2420 260 0 1 {name=l271 lab=VSS}
-C {devices/lab_pin.sym} 2420 290 0 1 {name=l272 lab=VSS}
 
 T {write enable, WEN = CLK and WE and CE,
 drives 17 write drivers, the pulse
