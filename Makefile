@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout macro test check clean
+.PHONY: all generated netlists rtl layout lvs layout-png macro test check clean
 
-all: generated netlists rtl layout
+all: generated netlists rtl layout lvs
 
 # Leaf cells
 # xschem exits 1 without a ~/.xschem folder, and several starting at once can cut a netlist short.
@@ -46,6 +46,25 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; exit 1; }
 
+# Pictures of the drawn blocks for the documents, with the klayout module of $(PYTHON_EXE)
+PYTHON_EXE ?= python3
+
+layout-png: doc/layout_sumac_array.png doc/layout_sumac_replica.png
+
+doc/layout_%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ --width $(if $(findstring replica,$*),200,1200)
+
+# LVS schematics of the drawn blocks: the block's netlist after the leaf cells' subcircuits
+BIT_CELLS := $(foreach bit,0 1 2 3 4 5 6 7,$(BUILD)/xschem/sumac_cell_b$(bit).spice)
+
+lvs: $(BUILD)/lvs/sumac_array.spice $(BUILD)/lvs/sumac_replica.spice
+
+$(BUILD)/lvs/%.spice: spice/%.spice $(BIT_CELLS)
+	@mkdir -p $(@D)
+	{ echo "* Built by make from the xschem cells and $<"; \
+	  for cell in $(BIT_CELLS); do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$cell; done; \
+	  cat $<; } >$@
+
 # Main job: the whole macro at one corner
 macro: all
 	signoff sim signoff/sumac.toml macro --corner $(CORNER)
@@ -56,6 +75,8 @@ check:
 test: all check
 	@echo "Open items, from signoff/pending:"
 	@grep -v '^#' signoff/pending | grep .
+	signoff run signoff/sumac_array.toml
+	signoff run signoff/sumac_replica.toml
 	signoff run signoff/sumac.toml
 
 clean:

@@ -146,3 +146,153 @@ the pass-through paths at ss and left 0.18 to 0.29 ns of setup slack. Plain buff
 
 *Slack extraction.* The OpenROAD release here has no ``sta::find_corner``, so the slack script failed.
 It now uses ``worst_slack`` with ``-corner`` for each corner.
+
+Layout
+------
+
+The array and the replica column are drawn by ``layout/sumac_array.tcl`` and
+``layout/sumac_replica.tcl``, which share the cell procedure in ``layout/sumac_cell.tcl``. The cell
+has two rows of devices: the nfets over a substrate tap on the lower edge and the pfets in an n-well
+under an n-well tap on the upper edge. The write gate sits at the left with its gates across the
+rows, so that grading widens the cell and not the row. The two weak devices share one 4 um gate, and
+the standard inverter and the read nfet follow it. Odd rows are mirrored, so each tap, rail and
+n-well serves two rows. WWL, RWL and WWLB run on metal 1 and are contacted at the cell's left edge
+or over the read nfet, WBL and RBL run on metal 2, and the cell keeps poly inside itself. Metal 2
+straps at the outer end of each block join the rails of all rows. The replica column uses the same
+row pitch and wordline tracks, so it abuts the far end of the array's rows.
+
+.. image:: layout_sumac_array.png
+
+The pictures are made by ``make layout-png`` (scripts/layout_png.py with the klayout module).
+
+*Sizes.* Every device has its schematic size (LVS matches sizes within 1%). The drawn sizes
+against the budgets of the architecture's Blocks and budgets section are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drawn
+     - Budget
+   * - sumac_cell_b0
+     - 7.535 x 2.75 um, 20.7 um2
+     - 10 um2
+   * - sumac_cell_b7
+     - 9.005 x 2.75 um, 24.8 um2
+     - 14 um2
+   * - sumac_array
+     - 133.6 x 44.0 um (132.3 um of cells and 1.3 um of straps)
+     -
+   * - sumac_replica
+     - 8.8 x 44.0 um (7.5 um of cells and 1.3 um of straps)
+     -
+
+The cell misses its budget by about a factor of two. The weak devices' 4 um channels set it, because
+the shared 4 um gate and its contacts take 4.5 um of every cell, or 12.4 um2 at the 2.75 um row
+pitch, more than the whole b0 budget. No device was resized to fit.
+
+*Extracted wire loads.* Magic's capacitance extraction (``signoff run signoff/sumac_array.toml``,
+all coupling counted to the net) against the 0.15 fF/um estimates that the core carried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimate
+   * - WBL, 16 rows
+     - 13.6 to 19.4 fF
+     - 6.5 fF
+   * - RBL, 16 rows
+     - 8.4 to 9.8 fF
+     - 6.5 fF
+   * - WWL, 16 columns
+     - 33.3 fF
+     - 10.6 fF
+   * - WWLB, 16 columns
+     - 29.0 fF
+     - 10.6 fF
+   * - RWL, 16 columns
+     - 34.7 fF
+     - 10.6 fF
+
+The wordlines are three times the estimate. The drawn row is 133.6 um long against the 71 um of the
+floorplan estimate, and a drawn wordline carries 0.25 fF/um against the estimate's 0.15 fF/um. With
+the row driver's output stages, the far-row RWL edge (10 to 90%) at ss is 448 ps in the array
+testbench, against 62 ps in the replica testbench, which drives one cell. The WWL edge stays at
+118 ps at ss, as on the pulse testbench.
+
+*Block testbenches.* Each block is simulated alone on its extracted netlist. Row 15 is driven by
+copies of the row driver's output stages and each column by the write driver's output stage, and each
+RBL is loaded by the precharge pfet, a StrongARM input nfet and 1.5 fF of wire. The write pulse at WWL
+is code 3's, the shortest of the corners at each supply on the pulse testbench (0.55 ns at ff for
+1.8 V, 1.19 ns at fs for 1.4 V). Each write is followed by an idle cycle and a read, as in the
+calibration. RBL is sampled at the shortest RWL-to-SAE time of the corners at each supply on the
+access testbench (0.31 ns at ff, 0.58 ns at fs). A read counts as good when RBL lies at least
+150 mV on its side of a reference that falls at half the column's stored-1 rate, as DRBL does. The
+array writes B, A, B (A puts 1 in the even columns) so that every column writes 0 to 1 and 1 to 0.
+The replica writes 0, 1, 0. Figures from ``signoff run`` of each configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - array bit errors
+     - array worst margin
+     - replica bit errors
+     - replica worst margin
+     - WWL pulse
+   * - tt
+     - 0
+     - 529 mV
+     - 0
+     - 626 mV
+     - 0.55 ns
+   * - ss
+     - 0
+     - 368 mV
+     - 0
+     - 495 mV
+     - 1.19 ns
+   * - ff
+     - 0
+     - 576 mV
+     - 0
+     - 651 mV
+     - 0.55 ns
+   * - sf
+     - 0
+     - 498 mV
+     - 0
+     - 627 mV
+     - 1.18 ns
+   * - fs
+     - 0
+     - 430 mV
+     - 0
+     - 510 mV
+     - 1.21 ns
+
+A write pulse of 0.1 ns in a scratch copy of the replica testbench at tt gave 2 bit errors and a
+margin of -627 mV, so the testbench does see a failed write. The array testbench takes about 40 s
+of CPU a corner and the replica testbench 4 s.
+
+*Cell rule faults.* The first cell had 17 faults in Magic's full rules: a metal 1 spacing of 0.10 um
+between the WBL pad and the WWLB track, local interconnect ending flush with contacts (li.5), the
+WWLB poly contact 0.19 um from the write pfet against 0.235 um (licon.9 with psdm.5a), and the n-tap
+reaching the cell's side, where the n-well could not enclose it at a block edge. The metal 1 tracks
+were spread to 0.14 um spacing, the interconnect was carried 0.08 um past each contact, both gate
+contacts moved 0.045 um left, and the n-taps stop 0.18 um short of the cell's sides. The cell then had
+no fault at b0 and b7.
+
+*Strap vias.* The first replica column had 10 faults (m2.5 in KLayout's deck, met2.5 in Magic) at
+the outermost rails, where the metal 2 straps ended at the rail's centre line and so did not enclose
+the via. The straps now run 0.24 um past the outer rails.
+
+*Sense time at ss.* A first array testbench sampled RBL 0.3 ns after RWL at every corner, the
+shortest time to SAE of all five corners (ff). At ss, 22 of the 48 reads fell under 150 mV, with
+the worst at 147 mV, because the slower RWL edge of a whole row leaves a stored 1 only 295 mV of
+swing by then. The core's sense enable tracks the bitline and comes 0.70 ns after RWL at ss, 0.61 ns
+at sf and 0.58 ns at fs (access testbench on the schematic, a scratch copy that also measured RWL).
+The testbenches now sample at the shortest time of the corners at the same supply, and the worst ss
+margin is 368 mV.
