@@ -26,7 +26,7 @@ generated:
 	$(PYTHON) scripts/graded_cells.py --check xschem
 	$(PYTHON) scripts/write_path_schematics.py --check xschem
 	$(PYTHON) scripts/netlist_core.py --check spice
-	$(PYTHON) -m sumac.macro_program --check bench
+	$(PYTHON) -m sumac.macro_program --check bench/macro_stimulus.spice
 
 # Calibration logic for d_cosim
 rtl: $(BUILD)/rtl/sumac_cal_cosim.vvp

@@ -5,10 +5,11 @@ SUMAC macro: calibration, checkerboard, alternating reads and writes, standby
 .include ../spice/sumac_core.spice
 .include macro_stimulus.spice
 
-* supply
+* supplies: core, and the controller's output stage
 Vdd vdd 0 {vdd}
+Vdd_ctrl vdd_ctrl 0 {vdd}
 
-* pins of the controller
+* pins of the controller; DIN goes straight to the core's input latches
 Cpin_clk clk 0 2f
 Cpin_rst_n rst_n 0 2f
 Cpin_addr0 addr0 0 2f
@@ -17,70 +18,37 @@ Cpin_addr2 addr2 0 2f
 Cpin_addr3 addr3 0 2f
 Cpin_we we 0 2f
 Cpin_ce ce 0 2f
-Cpin_din0 din0 0 2f
-Cpin_din1 din1 0 2f
-Cpin_din2 din2 0 2f
-Cpin_din3 din3 0 2f
-Cpin_din4 din4 0 2f
-Cpin_din5 din5 0 2f
-Cpin_din6 din6 0 2f
-Cpin_din7 din7 0 2f
-Cpin_din8 din8 0 2f
-Cpin_din9 din9 0 2f
-Cpin_din10 din10 0 2f
-Cpin_din11 din11 0 2f
-Cpin_din12 din12 0 2f
-Cpin_din13 din13 0 2f
-Cpin_din14 din14 0 2f
-Cpin_din15 din15 0 2f
 
 * calibration controller in d_cosim
 * Each d_cosim node list runs from the vector's top bit down to bit 0. Its own delay defaults to 1 ns.
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sumac_cal_cosim.vvp"] delay=0.1n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 .model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
-Ain [clk rst_n addr0 addr1 addr2 addr3 we ce din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 q16]
-+ [clk_d rst_n_d addr0_d addr1_d addr2_d addr3_d we_d ce_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d din8_d din9_d din10_d din11_d din12_d din13_d din14_d din15_d q16_d] to_logic
-Acal [q16_d din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d ce_d we_d addr3_d addr2_d addr1_d addr0_d rst_n_d clk_d]
-+ [cal_fail_d ready_d code2_d code1_d code0_d cd16_d cd15_d cd14_d cd13_d cd12_d cd11_d cd10_d cd9_d cd8_d cd7_d cd6_d cd5_d cd4_d cd3_d cd2_d cd1_d cd0_d cce_d cwe_d ca3_d ca2_d ca1_d ca0_d]
+Ain [clk rst_n addr0 addr1 addr2 addr3 we ce q16] [clk_d rst_n_d addr0_d addr1_d addr2_d addr3_d we_d ce_d q16_d] to_logic
+Acal [q16_d ce_d we_d addr3_d addr2_d addr1_d addr0_d rst_n_d clk_d]
++ [cal_fail_d ready_d code2_d code1_d code0_d crd_d cce_d cwe_d ca3_d ca2_d ca1_d ca0_d]
 + calibration
-Aout [ca0_d ca1_d ca2_d ca3_d cwe_d cce_d cd0_d cd1_d cd2_d cd3_d cd4_d cd5_d cd6_d cd7_d cd8_d cd9_d cd10_d cd11_d cd12_d cd13_d cd14_d cd15_d cd16_d code0_d code1_d code2_d ready_d cal_fail_d]
-+ [ca0_v ca1_v ca2_v ca3_v cwe_v cce_v cd0_v cd1_v cd2_v cd3_v cd4_v cd5_v cd6_v cd7_v cd8_v cd9_v cd10_v cd11_v cd12_v cd13_v cd14_v cd15_v cd16_v code0_v code1_v code2_v ready_v cal_fail_v] to_volts
+Aout [ca0_d ca1_d ca2_d ca3_d cwe_d cce_d crd_d code0_d code1_d code2_d ready_d cal_fail_d]
++ [ca0_v ca1_v ca2_v ca3_v cwe_v cce_v crd_v code0_v code1_v code2_v ready_v cal_fail_v] to_volts
 
-* controller output stage
-Xdrive_ca0 ca0_v ca0 vdd 0 bench_buffer
-Xdrive_ca1 ca1_v ca1 vdd 0 bench_buffer
-Xdrive_ca2 ca2_v ca2 vdd 0 bench_buffer
-Xdrive_ca3 ca3_v ca3 vdd 0 bench_buffer
-Xdrive_cwe cwe_v cwe vdd 0 bench_buffer
-Xdrive_cce cce_v cce vdd 0 bench_buffer
-Xdrive_cd0 cd0_v cd0 vdd 0 bench_buffer
-Xdrive_cd1 cd1_v cd1 vdd 0 bench_buffer
-Xdrive_cd2 cd2_v cd2 vdd 0 bench_buffer
-Xdrive_cd3 cd3_v cd3 vdd 0 bench_buffer
-Xdrive_cd4 cd4_v cd4 vdd 0 bench_buffer
-Xdrive_cd5 cd5_v cd5 vdd 0 bench_buffer
-Xdrive_cd6 cd6_v cd6 vdd 0 bench_buffer
-Xdrive_cd7 cd7_v cd7 vdd 0 bench_buffer
-Xdrive_cd8 cd8_v cd8 vdd 0 bench_buffer
-Xdrive_cd9 cd9_v cd9 vdd 0 bench_buffer
-Xdrive_cd10 cd10_v cd10 vdd 0 bench_buffer
-Xdrive_cd11 cd11_v cd11 vdd 0 bench_buffer
-Xdrive_cd12 cd12_v cd12 vdd 0 bench_buffer
-Xdrive_cd13 cd13_v cd13 vdd 0 bench_buffer
-Xdrive_cd14 cd14_v cd14 vdd 0 bench_buffer
-Xdrive_cd15 cd15_v cd15 vdd 0 bench_buffer
-Xdrive_cd16 cd16_v cd16 vdd 0 bench_buffer
-Xdrive_code0 code0_v code0 vdd 0 bench_buffer
-Xdrive_code1 code1_v code1 vdd 0 bench_buffer
-Xdrive_code2 code2_v code2 vdd 0 bench_buffer
-Xdrive_ready ready_v ready vdd 0 bench_buffer
+* controller output stage, on its own supply
+Xdrive_crd crd_v crd vdd_ctrl 0 bench_buffer
+Xdrive_ca0 ca0_v ca0 vdd_ctrl 0 bench_buffer
+Xdrive_ca1 ca1_v ca1 vdd_ctrl 0 bench_buffer
+Xdrive_ca2 ca2_v ca2 vdd_ctrl 0 bench_buffer
+Xdrive_ca3 ca3_v ca3 vdd_ctrl 0 bench_buffer
+Xdrive_cwe cwe_v cwe vdd_ctrl 0 bench_buffer
+Xdrive_cce cce_v cce vdd_ctrl 0 bench_buffer
+Xdrive_code0 code0_v code0 vdd_ctrl 0 bench_buffer
+Xdrive_code1 code1_v code1 vdd_ctrl 0 bench_buffer
+Xdrive_code2 code2_v code2 vdd_ctrl 0 bench_buffer
+Xdrive_ready ready_v ready vdd_ctrl 0 bench_buffer
 Cready ready 0 5f
-Xdrive_cal_fail cal_fail_v cal_fail vdd 0 bench_buffer
+Xdrive_cal_fail cal_fail_v cal_fail vdd_ctrl 0 bench_buffer
 Ccal_fail cal_fail 0 5f
 
 * macro core
-Xcore clk ca0 ca1 ca2 ca3 cwe cce cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9 cd10 cd11 cd12 cd13 cd14 cd15 cd16 code0 code1 code2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd 0 sumac_core
+Xcore clk ca0 ca1 ca2 ca3 cwe cce din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 crd code0 code1 code2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd 0 sumac_core
 
 * read data into the next stage
 Cq0 q0 0 20f
@@ -117,7 +85,7 @@ Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 .csparam t_end={t_end}
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) i(vdd)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) i(vdd) i(vdd_ctrl)
 
 * ngspice caps its time step at the print step. 0.5 ns keeps the idle phases cheap, and the
 * edges are still resolved by breakpoints and the truncation-error control.
@@ -138,14 +106,20 @@ meas tran code2_level find v(code2) at=$&t_last
 let code = (code0_level gt half) + 2*(code1_level gt half) + 4*(code2_level gt half)
 
 * supply current, alternating reads and writes, then the clock stopped
-meas tran idd_average avg i(vdd) from=$&t_alternate to=$&t_alternate_end
-let idd_ua = -idd_average*1e6
-meas tran standby_average avg i(vdd) from=$&t_standby to=$&t_end
-let standby_ua = -standby_average*1e6
+meas tran core_average avg i(vdd) from=$&t_alternate to=$&t_alternate_end
+meas tran controller_average avg i(vdd_ctrl) from=$&t_alternate to=$&t_alternate_end
+let core_idd_ua = -core_average*1e6
+let controller_idd_ua = -controller_average*1e6
+let idd_ua = core_idd_ua + controller_idd_ua
+meas tran core_standby avg i(vdd) from=$&t_standby to=$&t_end
+meas tran controller_standby avg i(vdd_ctrl) from=$&t_standby to=$&t_end
+let standby_ua = -(core_standby + controller_standby)*1e6
 
 echo "calibration_cycles = $&calibration_cycles"
 echo "calibration_fail = $&calibration_fail"
 echo "code = $&code"
+echo "core_idd_ua = $&core_idd_ua"
+echo "controller_idd_ua = $&controller_idd_ua"
 echo "idd_ua = $&idd_ua"
 echo "standby_ua = $&standby_ua"
 

@@ -2,24 +2,31 @@ SUMAC MSB write at the calibrated code, one mismatch sample
 .param vdd=1.4
 .options klu
 
-* Estimated wire loads above the blocks
+* Wire loads of the drawn array and replica column as extracted (WWL 33.3 fF, WWLB 29.0 fF,
+* RWL 34.7 fF over the array and about 2 fF more over the replica; WBL 13.6 fF in a b0 column and
+* 19.4 fF in a b7 column), with 10 um from the drivers and the WPULSE bus along 16 rows
 .subckt msbwrite_bench_wires WPULSE WWL WWLB RWL WBLR WBL7 WBLP
-cwp WPULSE 0 6.5f
-cwwl WWL 0 11.1f
-cwwlb WWLB 0 11.1f
-crwl RWL 0 11.1f
-cblr WBLR 0 8f
-cbl7 WBL7 0 8f
-cblp WBLP 0 8f
+cwp WPULSE 0 6.6f
+cwwl WWL 0 35.5f
+cwwlb WWLB 0 31.0f
+crwl RWL 0 36.9f
+cblr WBLR 0 15.1f
+cbl7 WBL7 0 20.9f
+cblp WBLP 0 20.9f
 .ends
 
 vdd vdd 0 {vdd}
 
-* Write enable 0.3 ns after each CLK rise, data 0, 1, 0. CLK is high for 10 ns as in the
-* macro, but its low phase is cut to 2 ns to save run time: only the line's reset acts in it.
-vwen wen_s 0 pulse(0 {vdd} 0.3n 100p 100p 10n 12n)
+* The controller's sequence for one code: W0, idle, R, W1, idle, R, W0, idle, R. CLK is high for
+* 10 ns as in the macro, but its low phase is cut to 2 ns to save run time: only the line's reset
+* acts in it. WEN rises 0.3 ns after CLK in each write cycle and REN for 1.5 ns in each read cycle.
+vwen wen_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 10.3n {vdd} 10.4n 0 36.3n 0 36.4n {vdd} 46.3n {vdd} 46.4n 0
++ 72.3n 0 72.4n {vdd} 82.3n {vdd} 82.4n 0)
 rwen wen_s wen 200
-vd d_s 0 pwl(0 0 11n 0 11.1n {vdd} 23n {vdd} 23.1n 0)
+vren ren_s 0 pwl(0 0 24.3n 0 24.4n {vdd} 25.8n {vdd} 25.9n 0 60.3n 0 60.4n {vdd} 61.8n {vdd} 61.9n 0
++ 96.3n 0 96.4n {vdd} 97.8n {vdd} 97.9n 0)
+rren ren_s ren 200
+vd d_s 0 pwl(0 0 35n 0 35.1n {vdd} 47n {vdd} 47.1n 0)
 rd d_s d 200
 vc0 c0_s 0 0
 rc0 c0_s c0 500
@@ -33,7 +40,7 @@ vlow low_s 0 0
 rlow low_s low 500
 
 xpulse wen c0 c1 c2 wpulse vdd 0 sumac_pulse
-xrow sel sel low wpulse rwl wwl wwlb vdd 0 sumac_rowdriver
+xrow sel sel ren wpulse rwl wwl wwlb vdd 0 sumac_rowdriver
 * WPULSE gates of the other 15 row drivers (PL low, so their NAND output is high),
 * each as one device of the summed width
 xbusp vdd wpulse vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -57,7 +64,8 @@ xrep wblr vdd wwl wwlb rwl vdd 0 sumac_cell_b0
 .ic v(xrep.q)={vdd} v(xrep.qb)=0 v(xp1b7.q)={vdd} v(xp1b7.qb)=0
 
 * Calibration as the controller does it: codes from 0 up, each writing 0, 1, 0 into the
-* replica (QB checked at the end of each cycle), until one code past the first that passes.
+* replica and reading each back after an idle cycle (QB checked 1 ns into the read, when the
+* core's sense amplifier has decided), until one code past the first that passes.
 * The b7 cell takes the same data, and its writes of 1 and 0 are judged at the kept code.
 .control
 save vdd wwl xrep.qb xp1b7.qb
@@ -80,15 +88,15 @@ while done eq 0
   alter vc0 dc = $&v0
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
-  tran 0.1n 36n 0 0.1n
+  tran 0.1n 98n 0 0.1n
   meas tran open when v(wwl)=$&half rise=1
   meas tran close when v(wwl)=$&half fall=1
   let width = close - open
-  meas tran ra find v(xrep.qb) at=11.9n
-  meas tran rb find v(xrep.qb) at=23.9n
-  meas tran rc find v(xrep.qb) at=35.9n
-  meas tran sb find v(xp1b7.qb) at=23.9n
-  meas tran sc find v(xp1b7.qb) at=35.9n
+  meas tran ra find v(xrep.qb) at=25.3n
+  meas tran rb find v(xrep.qb) at=61.3n
+  meas tran rc find v(xrep.qb) at=97.3n
+  meas tran sb find v(xp1b7.qb) at=61.3n
+  meas tran sc find v(xp1b7.qb) at=97.3n
   let written = (ra gt half) & (rb lt half) & (rc gt half)
   let msb_fails = (sb gt half) + (sc lt half)
   set run = $curplot

@@ -2,23 +2,30 @@ SUMAC write pulse: code widths, far-end wordline and minimum passing pulses
 .param vdd=1.8
 .options klu
 
-* Estimated wire loads above the blocks
+* Wire loads of the drawn array and replica column as extracted (WWL 33.3 fF, WWLB 29.0 fF,
+* RWL 34.7 fF over the array and about 2 fF more over the replica; WBL 13.6 fF in a b0 column and
+* 19.4 fF in a b7 column), with 10 um from the drivers and the WPULSE bus along 16 rows
 .subckt pulse_bench_wires WPULSE WWL WWLB RWL WBLR WBL7 WBLP
-cwp WPULSE 0 6.5f
-cwwl WWL 0 11.1f
-cwwlb WWLB 0 11.1f
-crwl RWL 0 11.1f
-cblr WBLR 0 8f
-cbl7 WBL7 0 8f
-cblp WBLP 0 8f
+cwp WPULSE 0 6.6f
+cwwl WWL 0 35.5f
+cwwlb WWLB 0 31.0f
+crwl RWL 0 36.9f
+cblr WBLR 0 15.1f
+cbl7 WBL7 0 20.9f
+cblp WBLP 0 20.9f
 .ends
 
 vdd vdd 0 {vdd}
 
-* Write enable 0.3 ns after each CLK rise (CLK high 0 to 10 ns, 20 ns period), data and code
-vwen wen_s 0 pulse(0 {vdd} 0.3n 100p 100p 10n 20n)
+* The controller's sequence for one code, cycles of 20 ns: W0, idle, R, W1, idle, R, W0, idle, R.
+* WEN rises 0.3 ns after CLK in each write cycle and REN for 1.5 ns in each read cycle.
+vwen wen_s 0 pwl(0 0 0.3n 0 0.4n {vdd} 10.3n {vdd} 10.4n 0 60.3n 0 60.4n {vdd} 70.3n {vdd} 70.4n 0
++ 120.3n 0 120.4n {vdd} 130.3n {vdd} 130.4n 0)
 rwen wen_s wen 200
-vd d_s 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0)
+vren ren_s 0 pwl(0 0 40.3n 0 40.4n {vdd} 41.8n {vdd} 41.9n 0 100.3n 0 100.4n {vdd} 101.8n {vdd} 101.9n 0
++ 160.3n 0 160.4n {vdd} 161.8n {vdd} 161.9n 0)
+rren ren_s ren 200
+vd d_s 0 pwl(0 0 50n 0 50.1n {vdd} 110n {vdd} 110.1n 0)
 rd d_s d 200
 vc0 c0_s 0 0
 rc0 c0_s c0 500
@@ -36,26 +43,26 @@ xpulse wen c0 c1 c2 wpulse_gen vdd 0 sumac_pulse
 * The bus is fed either by the pulse generator or by the bisection source; the link that is
 * not in use is set to 1 Gohm between analyses, never during one.
 rgen wpulse_gen wpulse 1
-vlong src_long 0 pulse(0 {vdd} 1n 100p 100p 1.5n 25n)
-vtest src_test src_long pulse(0 {vdd} 6.5n 100p 100p 0.3n 25n)
+vlong src_long 0 pulse(0 {vdd} 1n 100p 100p 1.5n 49n)
+vtest src_test src_long pwl(0 0 6.5n 0 6.6n {vdd} 6.9n {vdd} 7n 0 55.5n 0 55.6n {vdd} 55.9n {vdd} 56n 0)
 rsrc src_test wpulse 1g
 
-xrow sel sel low wpulse rwl wwl wwlb vdd 0 sumac_rowdriver
-xidle1 low sel low wpulse i1r i1w i1b vdd 0 sumac_rowdriver
-xidle2 low sel low wpulse i2r i2w i2b vdd 0 sumac_rowdriver
-xidle3 low sel low wpulse i3r i3w i3b vdd 0 sumac_rowdriver
-xidle4 low sel low wpulse i4r i4w i4b vdd 0 sumac_rowdriver
-xidle5 low sel low wpulse i5r i5w i5b vdd 0 sumac_rowdriver
-xidle6 low sel low wpulse i6r i6w i6b vdd 0 sumac_rowdriver
-xidle7 low sel low wpulse i7r i7w i7b vdd 0 sumac_rowdriver
-xidle8 low sel low wpulse i8r i8w i8b vdd 0 sumac_rowdriver
-xidle9 low sel low wpulse i9r i9w i9b vdd 0 sumac_rowdriver
-xidle10 low sel low wpulse i10r i10w i10b vdd 0 sumac_rowdriver
-xidle11 low sel low wpulse i11r i11w i11b vdd 0 sumac_rowdriver
-xidle12 low sel low wpulse i12r i12w i12b vdd 0 sumac_rowdriver
-xidle13 low sel low wpulse i13r i13w i13b vdd 0 sumac_rowdriver
-xidle14 low sel low wpulse i14r i14w i14b vdd 0 sumac_rowdriver
-xidle15 low sel low wpulse i15r i15w i15b vdd 0 sumac_rowdriver
+xrow sel sel ren wpulse rwl wwl wwlb vdd 0 sumac_rowdriver
+xidle1 low sel ren wpulse i1r i1w i1b vdd 0 sumac_rowdriver
+xidle2 low sel ren wpulse i2r i2w i2b vdd 0 sumac_rowdriver
+xidle3 low sel ren wpulse i3r i3w i3b vdd 0 sumac_rowdriver
+xidle4 low sel ren wpulse i4r i4w i4b vdd 0 sumac_rowdriver
+xidle5 low sel ren wpulse i5r i5w i5b vdd 0 sumac_rowdriver
+xidle6 low sel ren wpulse i6r i6w i6b vdd 0 sumac_rowdriver
+xidle7 low sel ren wpulse i7r i7w i7b vdd 0 sumac_rowdriver
+xidle8 low sel ren wpulse i8r i8w i8b vdd 0 sumac_rowdriver
+xidle9 low sel ren wpulse i9r i9w i9b vdd 0 sumac_rowdriver
+xidle10 low sel ren wpulse i10r i10w i10b vdd 0 sumac_rowdriver
+xidle11 low sel ren wpulse i11r i11w i11b vdd 0 sumac_rowdriver
+xidle12 low sel ren wpulse i12r i12w i12b vdd 0 sumac_rowdriver
+xidle13 low sel ren wpulse i13r i13w i13b vdd 0 sumac_rowdriver
+xidle14 low sel ren wpulse i14r i14w i14b vdd 0 sumac_rowdriver
+xidle15 low sel ren wpulse i15r i15w i15b vdd 0 sumac_rowdriver
 
 * Write drivers: the replica column, the b7 cell of pixel 1 (its column wire only), and one
 * driver for the other row cells
@@ -103,7 +110,7 @@ xcr15 wblr vdd 0 vdd 0 vdd 0 sumac_cell_b0
 .ic v(xrep.q)={vdd} v(xrep.qb)=0 v(xp1b7.q)={vdd} v(xp1b7.qb)=0
 
 .control
-save vdd wen wwl wwlb wblr xrep.qb xp1b7.qb
+save vdd wen ren wwl wwlb wblr xrep.qb xp1b7.qb
 op
 set run = $curplot
 setplot const
@@ -113,7 +120,8 @@ let half = supply/2
 let low = supply*0.1
 let high = supply*0.9
 
-* Codes through the pulse generator: W0, W1, W0, one cycle each
+* Codes through the pulse generator, in the controller's sequence. The replica is judged at 1 ns
+* into each read cycle, when the core's sense amplifier has decided.
 let width = vector(8)
 let first_pass = 8
 let code = 0
@@ -124,30 +132,20 @@ while code lt 8
   alter vc0 dc = $&v0
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
-  tran 0.1n 60n
+  * Past the first passing code, one write gives the width and the last code's edges.
+  if first_pass eq 8
+    tran 0.1n 162n
+    meas tran qa find v(xrep.qb) at=41.3n
+    meas tran qb find v(xrep.qb) at=101.3n
+    meas tran qc find v(xrep.qb) at=161.3n
+    let written = (qa gt half) & (qb lt half) & (qc gt half)
+  else
+    tran 0.1n 12n
+    let written = 0
+  end
   meas tran open when v(wwl)=$&half rise=1
   meas tran close when v(wwl)=$&half fall=1
   let code_width = close - open
-  meas tran qa find v(xrep.qb) at=19.5n
-  meas tran qb find v(xrep.qb) at=39.5n
-  meas tran qc find v(xrep.qb) at=59.5n
-  let written = (qa gt half) & (qb lt half) & (qc gt half)
-  if code eq 7
-    meas tran e10 when v(wwl)=$&low rise=1
-    meas tran e90 when v(wwl)=$&high rise=1
-    meas tran wlb_open when v(wwlb)=$&half fall=1
-    meas tran wlb_close when v(wwlb)=$&half rise=1
-    meas tran wbl_valid when v(wblr)=$&high rise=1
-    meas tran wl_open1 when v(wwl)=$&half rise=2
-    let edge = e90 - e10
-    let skew = abs(wlb_open - open)
-    if abs(wlb_close - close) gt skew
-      let skew = abs(wlb_close - close)
-    end
-    let wbl = wbl_valid - 20n
-    let wbl_lead = wl_open1 - wbl_valid
-    let c7_margin = 10n - close
-  end
   set run = $curplot
   setplot const
   let width[code] = {$run}.code_width
@@ -155,75 +153,113 @@ while code lt 8
   if written & (first_pass eq 8)
     let first_pass = code
   end
-  if code eq 7
-    let wl_edge_ps = {$run}.edge*1e12
-    let skew_ps = {$run}.skew*1e12
-    let wbl_ns = {$run}.wbl*1e9
-    let wbl_to_wwl_ns = {$run}.wbl_lead*1e9
-    let c7_margin_ns = {$run}.c7_margin*1e9
-  end
   destroy $run
   let code = code + 1
 end
 
-* Minimum passing pulse: the bus is driven by the bisection source, WEN stays high,
-* and each run writes 1 (long, 5 ns cycle), 0 (test, 20 ns), 0 (long, 5 ns), 1 (test, 20 ns).
-* A test write passes when QB is on its side at the end of its cycle, as when the controller
-* reads the replica back in the next cycle, because the weak inverter resolves a marginal
-* write slowly.
-* A test pulse too short to reach VDD/2 at the cell leaves test_open and test_close unmeasured.
+* Edges and skew of code 7, with the data at 1 so that WBL rises too
+alter @vd[pwl] = [ 0 $&supply 200n $&supply ]
+tran 0.1n 12n
+meas tran open when v(wwl)=$&half rise=1
+meas tran close when v(wwl)=$&half fall=1
+meas tran e10 when v(wwl)=$&low rise=1
+meas tran e90 when v(wwl)=$&high rise=1
+meas tran wlb_open when v(wwlb)=$&half fall=1
+meas tran wlb_close when v(wwlb)=$&half rise=1
+meas tran wbl_valid when v(wblr)=$&high rise=1
+let edge = e90 - e10
+let skew = abs(wlb_open - open)
+if abs(wlb_close - close) gt skew
+  let skew = abs(wlb_close - close)
+end
+let wbl_lead = open - wbl_valid
+let c7_margin = 10n - close
+set run = $curplot
+setplot const
+let wl_edge_ps = {$run}.edge*1e12
+let skew_ps = {$run}.skew*1e12
+let wbl_ns = {$run}.wbl_valid*1e9
+let wbl_to_wwl_ns = {$run}.wbl_lead*1e9
+let c7_margin_ns = {$run}.c7_margin*1e9
+destroy $run
+
+* Minimum passing pulses: the bus is driven by the bisection source and WEN stays high. Each run
+* writes 1 (long), then a test 0, an idle cycle and a read, then 0 (long), a test 1, an idle cycle
+* and a read, as the controller reads back. The two test widths are bisected side by side.
+* A test pulse too short to reach VDD/2 at the cell leaves its open and close unmeasured.
 alter rgen = 1g
 alter rsrc = 200
-alter @vwen[pulse] = [ $&supply $&supply 0 100p 100p 100n 200n ]
-alter @vd[pwl] = [ 0 $&supply 5n $&supply 5.1n 0 30n 0 30.1n $&supply ]
-let found = vector(2)
-let minimum = vector(2)
-let source_b0 = 2n
+alter @vwen[pwl] = [ 0 $&supply 200n $&supply ]
+alter @vd[pwl] = [ 0 $&supply 5n $&supply 5.1n 0 54n 0 54.1n $&supply ]
+alter @vren[pwl] = [ 0 0 45.3n 0 45.4n $&supply 46.8n $&supply 46.9n 0 94.3n 0 94.4n $&supply 95.8n $&supply 95.9n 0 ]
+let minimum = vector(4)
+let found = vector(4)
 let cell = 0
 while cell lt 2
-  let lo = 0
+  let lo0 = 0
+  let lo1 = 0
   if cell eq 0
-    let hi = 2n
+    let hi0 = 2n
+    let hi1 = 2n
   else
-    let hi = source_b0
+    let hi0 = source_b0_0
+    let hi1 = source_b0_1
   end
   let step = 0
   while step lt 9
     if step eq 0
-      let w = hi
+      let w0 = hi0
+      let w1 = hi1
     else
-      let w = (lo + hi)/2
+      let w0 = (lo0 + hi0)/2
+      let w1 = (lo1 + hi1)/2
     end
-    alter @vtest[pulse] = [ 0 $&supply 6.5n 100p 100p $&w 25n ]
-    tran 0.1n 50n
-    meas tran test_open when v(wwl)=$&half rise=1 from=5n to=25n
-    meas tran test_close when v(wwl)=$&half fall=1 from=5n to=25n
+    let end0 = 6.6n + w0
+    let fall0 = end0 + 0.1n
+    let end1 = 55.6n + w1
+    let fall1 = end1 + 0.1n
+    alter @vtest[pwl] = [ 0 0 6.5n 0 6.6n $&supply $&end0 $&supply $&fall0 0 55.5n 0 55.6n $&supply $&end1 $&supply $&fall1 0 ]
+    tran 0.1n 97n
+    meas tran open0 when v(wwl)=$&half rise=1 from=5n to=30n
+    meas tran close0 when v(wwl)=$&half fall=1 from=5n to=30n
+    meas tran open1 when v(wwl)=$&half rise=1 from=54n to=80n
+    meas tran close1 when v(wwl)=$&half fall=1 from=54n to=80n
     if cell eq 0
-      meas tran q0 find v(xrep.qb) at=24.9n
-      meas tran q1 find v(xrep.qb) at=49.9n
+      meas tran q0 find v(xrep.qb) at=46.3n
+      meas tran q1 find v(xrep.qb) at=95.3n
     else
-      meas tran q0 find v(xp1b7.qb) at=24.9n
-      meas tran q1 find v(xp1b7.qb) at=49.9n
+      meas tran q0 find v(xp1b7.qb) at=46.3n
+      meas tran q1 find v(xp1b7.qb) at=95.3n
     end
-    let pass = (q0 gt half) & (q1 lt half)
+    let pass0 = q0 gt half
+    let pass1 = q1 lt half
     set run = $curplot
     setplot const
-    let pass = {$run}.pass
-    if pass
-      let hi = w
-      let found[cell] = 1
-      let minimum[cell] = {$run}.test_close - {$run}.test_open
-      if cell eq 0
-        let source_b0 = w
-      end
+    let pass0 = {$run}.pass0
+    let pass1 = {$run}.pass1
+    if pass0
+      let hi0 = w0
+      let found[2*cell] = 1
+      let minimum[2*cell] = {$run}.close0 - {$run}.open0
     else
-      let lo = w
-      if step eq 0
-        let step = 9
-      end
+      let lo0 = w0
+    end
+    if pass1
+      let hi1 = w1
+      let found[2*cell + 1] = 1
+      let minimum[2*cell + 1] = {$run}.close1 - {$run}.open1
+    else
+      let lo1 = w1
     end
     destroy $run
+    if (step eq 0) & ((pass0 eq 0) | (pass1 eq 0))
+      let step = 9
+    end
     let step = step + 1
+  end
+  if cell eq 0
+    let source_b0_0 = hi0
+    let source_b0_1 = hi1
   end
   let cell = cell + 1
 end
@@ -233,22 +269,12 @@ echo "skew_ps = $&skew_ps"
 echo "wbl_ns = $&wbl_ns"
 echo "wbl_to_wwl_ns = $&wbl_to_wwl_ns"
 echo "c7_margin_ns = $&c7_margin_ns"
-let ns = width[0]*1e9
-echo "pulse_ns_c0 = $&ns"
-let ns = width[1]*1e9
-echo "pulse_ns_c1 = $&ns"
-let ns = width[2]*1e9
-echo "pulse_ns_c2 = $&ns"
-let ns = width[3]*1e9
-echo "pulse_ns_c3 = $&ns"
-let ns = width[4]*1e9
-echo "pulse_ns_c4 = $&ns"
-let ns = width[5]*1e9
-echo "pulse_ns_c5 = $&ns"
-let ns = width[6]*1e9
-echo "pulse_ns_c6 = $&ns"
-let ns = width[7]*1e9
-echo "pulse_ns_c7 = $&ns"
+let k = 0
+while k lt 8
+  let ns = width[k]*1e9
+  echo "pulse_ns_c$&k = $&ns"
+  let k = k + 1
+end
 let all_open = (width[0] gt 0) & (width[1] gt 0) & (width[2] gt 0) & (width[3] gt 0) & (width[4] gt 0) & (width[5] gt 0) & (width[6] gt 0) & (width[7] gt 0)
 if all_open
   let min_step = 100
@@ -263,15 +289,36 @@ if all_open
   echo "min_step = $&min_step"
 end
 echo "first_pass_code = $&first_pass"
-if found[0] & found[1]
-  let b0_pulse_ns = minimum[0]*1e9
-  let b7_pulse_ns = minimum[1]*1e9
-  let b7_ratio = minimum[1]/minimum[0]
-  let edge_ratio = minimum[0]/(wl_edge_ps*1e-12)
+if found[0] & found[1] & found[2] & found[3]
+  let b0_write0_ns = minimum[0]*1e9
+  let b0_write1_ns = minimum[1]*1e9
+  let b0_pulse = minimum[0]
+  if minimum[1] gt b0_pulse
+    let b0_pulse = minimum[1]
+  end
+  let b7_pulse = minimum[2]
+  if minimum[3] gt b7_pulse
+    let b7_pulse = minimum[3]
+  end
+  let b0_pulse_ns = b0_pulse*1e9
+  let b7_pulse_ns = b7_pulse*1e9
+  let b7_ratio = b7_pulse/b0_pulse
+  let edge_ratio = b0_pulse/(wl_edge_ps*1e-12)
+  echo "b0_write0_ns = $&b0_write0_ns"
+  echo "b0_write1_ns = $&b0_write1_ns"
   echo "b0_pulse_ns = $&b0_pulse_ns"
   echo "b7_pulse_ns = $&b7_pulse_ns"
   echo "b7_ratio = $&b7_ratio"
   echo "edge_ratio = $&edge_ratio"
+  if first_pass lt 7
+    let kept = first_pass + 1
+    let kept_code = kept
+    let kept_pulse_ns = width[kept]*1e9
+    let kept_margin = width[kept]/b0_pulse
+    echo "kept_code = $&kept_code"
+    echo "kept_pulse_ns = $&kept_pulse_ns"
+    echo "kept_margin = $&kept_margin"
+  end
 end
 .endc
 .end

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
-specification and its locked limits. A second review of the plan added cases 8 to 10. Each fault is
-listed with the case that fails, how serious it is, what was changed, and the bench or run that
-covers it. No limit of the specification was eased for any of them.
+specification and its locked limits (cases R1 to R7). A second review of the plan added cases C1 to
+C3, and a review of the first cut and of the plan's later parts added R8 to R16. Each fault is listed
+with the case that fails, how serious it is, what was changed, and the bench or run that covers it.
+No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,20 @@ covers it. No limit of the specification was eased for any of them.
      - The code is decoded so that each step lengthens the pulse by at least 1.3 times at every corner.
      - pulse bench (row code_step at every corner). The warm-up crossing (calibrate at 0 C, run at
        85 C) is run outside CI once the corners close, and is listed as pending.
-   * - R8
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
      - The pulse budget asked for a first pass at codes 1 to 5 at tt only. If ss first passes at code
        7, the controller keeps 7, which just passed, and nothing flags that the kept step of margin is
        gone.
@@ -79,7 +93,7 @@ covers it. No limit of the specification was eased for any of them.
      - The replica must first pass at code 6 or lower at every corner and crossing.
      - pulse bench, which prints the replica's first passing code (rows replica_first_pass at every
        corner and replica_first_pass_typical at tt). The crossings are listed as pending.
-   * - R9
+   * - C2
      - A mismatch bench that applies one code found on a nominal replica tests codes that a real die
        would never keep.
      - medium
@@ -87,7 +101,7 @@ covers it. No limit of the specification was eased for any of them.
        pulse generator, keeps it plus one, and writes the b7 cell through the same pulse generator.
      - msbwrite (row msb_write). The other cells of the row and the columns are lumped loads there,
        so their mismatch is not drawn.
-   * - R10
+   * - C3
      - The model-agreement row could compare the model's fit with the simulation that it was fitted
        from, and show about 0% while the far-end cell needs a longer pulse.
      - medium

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular SPICE above the leaf cells: array, replica column, core and their wire loads."""
+"""Types out the regular SPICE above the leaf cells: array, replica column, core and the core's wire loads."""
 
 import typed_out
 
@@ -8,11 +8,15 @@ COLUMNS = 16
 REPLICA = COLUMNS
 BITS_PER_PIXEL = 8
 
-# Floorplan estimates, um
-CELL_HEIGHT = 2.72
-CELL_WIDTHS = [3.68 + 0.21 * bit for bit in range(BITS_PER_PIXEL)]
+# Floorplan, um: the cell as drawn, and estimates of the wires between drawn blocks
+CELL_HEIGHT = 2.75
+CELL_WIDTHS = [7.535 + 0.21 * bit for bit in range(BITS_PER_PIXEL)]
+STRAP_WIDTH = 1.3
 COLUMN_TO_TILE = 10.0
 FF_PER_UM = 0.15
+
+# The drawn array's read bitlines extract at 8.4 to 9.8 fF of wire, the far columns highest
+DRAWN_RBL_FF = 9.8
 
 HEADER = "* Typed out by scripts/netlist_core.py; edit the script, not this file.\n"
 
@@ -47,14 +51,7 @@ def array_files():
     for row in range(ROWS):
         for column in range(COLUMNS):
             body.append(f"Xcell_r{row}_c{column} WBL{column} RBL{column} WWL{row} WWLB{row} RWL{row} VDD VSS {cell_name(column)}")
-    array = subcircuit("sumac_array", ports, body)
-
-    wires_body = ["* bitlines over 16 rows"]
-    wires_body += [wire(net, net, ROWS * CELL_HEIGHT) for net in bitlines]
-    wires_body += ["", "* wordlines across both pixels"]
-    wires_body += [wire(net, net, array_width()) for net in wordlines]
-    wires = subcircuit("sumac_array_wires", bitlines + wordlines + ["VSS"], wires_body)
-    return {"sumac_array": array, "sumac_array_wires": wires}
+    return {"sumac_array": subcircuit("sumac_array", ports, body)}
 
 
 def replica_files():
@@ -62,12 +59,7 @@ def replica_files():
     ports = ["WBL", "RBL"] + wordlines + ["VDD", "VSS"]
     body = ["* minimum-width cells, one a row"]
     body += [f"Xcell_r{row} WBL RBL WWL{row} WWLB{row} RWL{row} VDD VSS sumac_cell_b0" for row in range(ROWS)]
-    replica = subcircuit("sumac_replica", ports, body)
-
-    wires_body = [wire(net, net, ROWS * CELL_HEIGHT) for net in ("WBL", "RBL")]
-    wires_body += [wire(net, net, CELL_WIDTHS[0]) for net in wordlines]
-    wires = subcircuit("sumac_replica_wires", ["WBL", "RBL"] + wordlines + ["VSS"], wires_body)
-    return {"sumac_replica": replica, "sumac_replica_wires": wires}
+    return {"sumac_replica": subcircuit("sumac_replica", ports, body)}
 
 
 def core_files():
@@ -108,12 +100,9 @@ def core_files():
         body.append(f"Xsense{column} rbl{column} drbl{column} drwl preb sae Q{column} VDD VSS sumac_sense")
 
     loaded = core_wire_lengths()
-    body += ["", "* wire loads",
-             f"Xarray_wires {' '.join(bus('wbl', COLUMNS) + bus('rbl', COLUMNS))} {wordlines} VSS sumac_array_wires",
-             f"Xreplica_wires wbl{REPLICA} rbl{REPLICA} {wordlines} VSS sumac_replica_wires",
-             f"Xwires {' '.join(loaded)} VSS sumac_core_wires"]
-    parts = ["sumac_array", "sumac_replica", "sumac_array_wires", "sumac_replica_wires", "sumac_core_wires"]
-    core = subcircuit("sumac_core", ports, body, parts)
+    # The array and the replica column are drawn, so their own wires come from extraction.
+    body += ["", "* wire loads between the blocks", f"Xwires {' '.join(loaded)} VSS sumac_core_wires"]
+    core = subcircuit("sumac_core", ports, body, ["sumac_array", "sumac_replica", "sumac_core_wires"])
 
     wires_body = [wire(net, net, microns) for net, microns in loaded.items()]
     wires = subcircuit("sumac_core_wires", list(loaded) + ["VSS"], wires_body)
@@ -123,7 +112,7 @@ def core_files():
 def core_wire_lengths():
     """Nets between blocks and their routed length in um."""
     tiles = COLUMNS + 1
-    row_span = array_width() + CELL_WIDTHS[0]
+    row_span = array_width() + CELL_WIDTHS[0] + 2 * STRAP_WIDTH
     column_span = ROWS * CELL_HEIGHT
     lengths = {}
 
@@ -144,9 +133,9 @@ def core_wire_lengths():
         lengths[f"wbl{column}"] = COLUMN_TO_TILE
         lengths[f"rbl{column}"] = COLUMN_TO_TILE
 
-    # dummy and timing-replica bitlines match a whole read bitline
+    # dummy and timing-replica bitlines match a whole read bitline of the drawn array
     for net in bus("drbl", tiles) + ["trbl"]:
-        lengths[net] = column_span + COLUMN_TO_TILE
+        lengths[net] = DRAWN_RBL_FF / FF_PER_UM + COLUMN_TO_TILE
     return lengths
 
 

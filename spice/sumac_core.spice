@@ -2,8 +2,6 @@
 
 .include sumac_array.spice
 .include sumac_replica.spice
-.include sumac_array_wires.spice
-.include sumac_replica_wires.spice
 .include sumac_core_wires.spice
 .subckt sumac_core CLK A0 A1 A2 A3 WE CE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 C0 C1 C2 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 VDD VSS
 * input latches
@@ -104,8 +102,6 @@ Xsense14 rbl14 drbl14 drwl preb sae Q14 VDD VSS sumac_sense
 Xsense15 rbl15 drbl15 drwl preb sae Q15 VDD VSS sumac_sense
 Xsense16 rbl16 drbl16 drwl preb sae Q16 VDD VSS sumac_sense
 
-* wire loads
-Xarray_wires wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 VSS sumac_array_wires
-Xreplica_wires wbl16 rbl16 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwlb0 wwlb1 wwlb2 wwlb3 wwlb4 wwlb5 wwlb6 wwlb7 wwlb8 wwlb9 wwlb10 wwlb11 wwlb12 wwlb13 wwlb14 wwlb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 VSS sumac_replica_wires
+* wire loads between the blocks
 Xwires pl0 pl1 pl2 pl3 ph0 ph1 ph2 ph3 ren wpulse drwl sae preb wen clkl clklb wbl0 rbl0 wbl1 rbl1 wbl2 rbl2 wbl3 rbl3 wbl4 rbl4 wbl5 rbl5 wbl6 rbl6 wbl7 rbl7 wbl8 rbl8 wbl9 rbl9 wbl10 rbl10 wbl11 rbl11 wbl12 rbl12 wbl13 rbl13 wbl14 rbl14 wbl15 rbl15 wbl16 rbl16 drbl0 drbl1 drbl2 drbl3 drbl4 drbl5 drbl6 drbl7 drbl8 drbl9 drbl10 drbl11 drbl12 drbl13 drbl14 drbl15 drbl16 trbl VSS sumac_core_wires
 .ends sumac_core

@@ -67,26 +67,11 @@ def read_word(table, time_s, supply):
     return bits
 
 
-def program_start(table, supply):
-    """First edge of the access program, from the tester's start marker."""
-    if "started" not in table:
-        raise BadTable("the table has no column started")
-    high = numpy.flatnonzero(table["started"] >= supply / 2)
-    if high.size == 0 or high[0] == 0:
-        raise BadTable("the start marker never rises in the table")
-    before, after = high[0] - 1, high[0]
-    time = table["time"]
-    level = table["started"]
-    crossing = time[before] + (supply / 2 - level[before]) * (time[after] - time[before]) / (level[after] - level[before])
-    return macro_program.start_from_marker(crossing * 1e9)
-
-
 def bit_errors(table, supply):
     """Wrong or undecided bits over every read of the program."""
     errors = 0
-    start = program_start(table, supply)
     for access in macro_program.reads():
-        word = read_word(table, macro_program.strobe_ns(access, start) * 1e-9, supply)
+        word = read_word(table, macro_program.strobe_ns(access) * 1e-9, supply)
         errors += sum(bit != (access.data >> index) & 1 for index, bit in enumerate(word))
     return errors
 

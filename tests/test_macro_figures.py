@@ -10,20 +10,14 @@ SUPPLY = 1.8
 CASES = Path(__file__).parent / "cases"
 
 
-START = 47
-
-
-def waveforms(delay_ns=3.0, word_of=lambda access: access.data, start=START):
+def waveforms(delay_ns=3.0, word_of=lambda access: access.data):
     """Q15..Q0 as the macro would drive them: each read's word from delay_ns after its edge."""
-    end = macro_program.edge_ns(start + macro_program.stop_cycle() + macro_program.STANDBY_CYCLES)
-    time = numpy.arange(0.0, end, 0.05) * 1e-9
-    marker = macro_program.edge_ns(start) - macro_program.SETUP_NS + 0.3
-    columns = {"started": SUPPLY * (time >= marker * 1e-9)}
-    columns |= {f"q{bit}": numpy.zeros_like(time) for bit in range(macro_program.BITS)}
+    time = numpy.arange(0.0, macro_program.standby_window_ns()[1], 0.05) * 1e-9
+    columns = {f"q{bit}": numpy.zeros_like(time) for bit in range(macro_program.BITS)}
     for access in macro_program.reads():
-        begin = (macro_program.edge_ns(start + access.cycle) + delay_ns) * 1e-9
+        start = (macro_program.edge_ns(access.cycle) + delay_ns) * 1e-9
         for bit in range(macro_program.BITS):
-            columns[f"q{bit}"][time >= begin] = SUPPLY * ((word_of(access) >> bit) & 1)
+            columns[f"q{bit}"][time >= start] = SUPPLY * ((word_of(access) >> bit) & 1)
     return {"time": time} | columns
 
 
@@ -68,20 +62,6 @@ class BitErrors(unittest.TestCase):
         table["q7"] = numpy.full_like(table["q7"], SUPPLY / 2)
         self.assertEqual(self.count(table), len(macro_program.reads()))
 
-    def test_program_start_follows_the_marker(self):
-        # Two starts one cycle apart: the data of one read at the strobes of the other is wrong.
-        self.assertEqual(macro_figures.program_start(waveforms(start=60), SUPPLY), 60)
-        shifted = waveforms(start=START + 1)
-        marker = macro_program.edge_ns(START) - macro_program.SETUP_NS + 0.3
-        shifted["started"] = SUPPLY * (shifted["time"] >= marker * 1e-9)
-        self.assertGreater(self.count(shifted), 0)
-
-    def test_missing_start_marker_fails(self):
-        table = waveforms()
-        table["started"] = numpy.zeros_like(table["started"])
-        with self.assertRaises(macro_figures.BadTable):
-            self.count(table)
-
     def test_missing_column_fails(self):
         table = waveforms()
         del table["q9"]
@@ -118,20 +98,9 @@ class Program(unittest.TestCase):
             else:
                 self.assertEqual(written[access.address], access.data)
 
-    def test_program_runs_one_access_a_cycle(self):
-        cycles = sorted(access.cycle for access in macro_program.program())
-        self.assertEqual(cycles, list(range(len(cycles))))
-
-    def test_typed_out_files_are_current(self):
-        bench = Path(__file__).parents[1] / "bench"
-        for name, make in macro_program.FILES.items():
-            self.assertEqual((bench / name).read_text(), make(), name)
-
-    def test_marker_gives_the_first_edge(self):
-        for start in (5, 47, 134):
-            marker = macro_program.edge_ns(start) - macro_program.SETUP_NS
-            self.assertEqual(macro_program.start_from_marker(marker + 0.4), start)
-            self.assertEqual(macro_program.start_from_marker(marker - 0.4), start)
+    def test_stimulus_is_current(self):
+        committed = Path(__file__).parents[1] / "bench" / "macro_stimulus.spice"
+        self.assertEqual(committed.read_text(), macro_program.stimulus())
 
 
 if __name__ == "__main__":
