@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout lvs layout-png macro test check clean
+.PHONY: all generated netlists rtl layout lvs benches layout-png macro test check clean
 
-all: generated netlists rtl layout lvs
+all: generated netlists rtl layout lvs benches
 
 # Leaf cells
 # xschem exits 1 without a ~/.xschem folder, and several starting at once can cut a netlist short.
@@ -49,21 +49,37 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 # Pictures of the drawn blocks for the documents, with the klayout module of $(PYTHON_EXE)
 PYTHON_EXE ?= python3
 
-layout-png: doc/layout_sumac_array.png doc/layout_sumac_replica.png
+layout-png: doc/layout_sumac_array.png doc/layout_sumac_replica.png doc/layout_sumac_sense.png
 
 doc/layout_%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@ --width $(if $(findstring replica,$*),200,1200)
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ --width $(if $(findstring replica,$*),200,$(if $(findstring sense,$*),300,1200))
 
 # LVS schematics of the drawn blocks: the block's netlist after the leaf cells' subcircuits
 BIT_CELLS := $(foreach bit,0 1 2 3 4 5 6 7,$(BUILD)/xschem/sumac_cell_b$(bit).spice)
 
-lvs: $(BUILD)/lvs/sumac_array.spice $(BUILD)/lvs/sumac_replica.spice
+lvs: $(BUILD)/lvs/sumac_array.spice $(BUILD)/lvs/sumac_replica.spice $(BUILD)/lvs/sumac_sense.spice
 
 $(BUILD)/lvs/%.spice: spice/%.spice $(BIT_CELLS)
 	@mkdir -p $(@D)
 	{ echo "* Built by make from the xschem cells and $<"; \
 	  for cell in $(BIT_CELLS); do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$cell; done; \
 	  cat $<; } >$@
+
+# The sense tile has no leaf cells: its own netlist, as a subcircuit
+$(BUILD)/lvs/sumac_sense.spice: $(BUILD)/xschem/sumac_sense.spice
+	@mkdir -p $(@D)
+	{ echo "* Built by make from $<"; \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $<; } >$@
+
+# Drivers and bit cells that a block testbench includes around a drawn block, from their schematics
+DRIVERS := $(foreach cell,sumac_timing sumac_rowdriver sumac_cell_b0,$(BUILD)/xschem/$(cell).spice)
+
+benches: $(BUILD)/bench/sense_drivers.spice
+
+$(BUILD)/bench/sense_drivers.spice: $(DRIVERS)
+	@mkdir -p $(@D)
+	{ echo "* Built by make from the xschem netlists of the sense testbench's drivers"; \
+	  for cell in $^; do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$cell; done; } >$@
 
 # Main job: the whole macro at one corner
 macro: all
@@ -77,6 +93,7 @@ test: all check
 	@grep -v '^#' signoff/pending | grep .
 	signoff run signoff/sumac_array.toml
 	signoff run signoff/sumac_replica.toml
+	signoff run signoff/sumac_sense.toml
 	signoff run signoff/sumac.toml
 
 clean:

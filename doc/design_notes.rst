@@ -324,3 +324,117 @@ swing by then. The core's sense enable tracks the bitline and comes 0.70 ns afte
 at sf and 0.58 ns at fs (access testbench on the schematic, a scratch copy that also measured RWL).
 The testbenches now sample at the shortest time of the corners at the same supply, and the worst ss
 margin is 368 mV.
+
+*Sense tile.* The precharge-and-sense tile is drawn by ``layout/sumac_sense.tcl`` at 7.40 x 28.96 um
+(214.3 um2), one tile under each read bitline. From the bottom up it holds the dummy bitline's wire,
+the logic row (the StrongARM's output buffers, the NOR SR latch and the DOUT driver) between a VDD and
+a VSS rail, the dummy read stack and the tail switch, the StrongARM nfets in one column, and the
+StrongARM pfets beside the two precharge pfets under a second VDD rail. The input pair and the nfet
+latch pair are each split into two fingers and placed in two mirrored halves (dummy, latch, input,
+input, latch, dummy), so both pairs are common-centroid with a dummy at each end. A dummy's gate,
+drain and source all sit on the output next to it, so OUTR and OUTD carry equal dummy loads and LVS
+drops the dummies. The pfet latch pair and the two reset pfets share one strip with dummies tied to
+VDD at its ends, and both precharge pfets share one strip and one PREB contact. Every device has its
+schematic size.
+
+.. image:: layout_sumac_sense.png
+
+*Dummy bitline wire.* DRBL carries its own copy of a read bitline: five metal 2 fingers between VDD
+fingers, over metal 1 crossings tied to VDD, as an RBL runs between its neighbours over the
+wordlines. Its gate track runs on metal 1 between two VSS shields, to keep the swing of the
+StrongARM outputs off it. The junctions of the column's 15 other read drains are one off nfet of
+their total width, as in the schematic. Magic's extraction (``signoff extract
+signoff/sumac_sense.toml``, all coupling counted to the net) gives 13.2 fF on DRBL and 3.4 fF on RBL
+inside the tile, so the tile adds 9.9 fF to DRBL against 8.4 to 9.8 fF for an RBL of the drawn
+array.
+
+*Tile testbench.* The sense testbench puts the extracted tile under a full read bitline of 16 b0
+cells, 9.83 fF of RBL wire (the drawn array's largest) and 1.5 fF for the 10 um to the tile. DRBL
+gets only the 1.5 fF, because the tile draws the rest. PREB, DRWL and SAE come from the core's own
+timing block, loaded as in the core, and RWL from row 15's driver. One read cycle reads a stored 1
+and a second one a stored 0, each with the SR latch starting from the opposite value, and DOUT drives
+20 fF. A read counts as wrong unless DOUT moves to the stored value and RBL is on the correct side of
+DRBL at sense enable. Figures from ``signoff run signoff/sumac_sense.toml``, extracted tile:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read errors
+     - Stored-1 margin
+     - Stored-0 margin
+   * - tt
+     - 0
+     - 486 mV
+     - 280 mV
+   * - ss
+     - 0
+     - 415 mV
+     - 218 mV
+   * - ff
+     - 0
+     - 430 mV
+     - 263 mV
+   * - sf
+     - 0
+     - 418 mV
+     - 258 mV
+   * - fs
+     - 0
+     - 394 mV
+     - 186 mV
+
+The run had no DRC error in KLayout's deck or Magic's full rules and an LVS match (30 devices, 8
+ports), and took 51 s of CPU for all five corners, with extraction and the rule checks.
+
+*Access testbench with the drawn tile.* Once sumac_sense has its layout key, every bench of the macro
+simulates the tile's extraction. At tt (``signoff sim signoff/sumac.toml access --corner tt``, with
+and without ``--schematic``) the figures moved as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted tile
+   * - Read access, CLK to DOUT
+     - 1.23 ns
+     - 1.77 ns
+   * - SAE edge, 10 to 90%
+     - 135 ps
+     - 243 ps
+   * - RBL and DRBL apart, stored 1
+     - 1079 mV
+     - 1235 mV
+   * - RBL and DRBL apart, stored 0
+     - 391 mV
+     - 224 mV
+   * - DRBL slope over RBL slope
+     - 0.50
+     - 0.31
+   * - Read errors
+     - 0
+     - 0
+
+Each tile adds 2.9 fF of wiring to SAE, so its edge is slower and its 50% point 51 ps later. Each
+StrongARM output carries about 10 fF of wiring, because it runs from the pfets at the top of the tile
+to the buffers at the bottom. That slows the StrongARM's regeneration, mostly on the stored 0 with
+its smaller input: the column reading a stored 0 changed DOUT 0.54 ns later, and the one reading a
+stored 1 0.29 ns later. The extracted access times at the other corners are 1.57 ns (ff), 3.49 ns
+(sf), 3.32 ns (fs) and 4.19 ns (ss), against 8 ns.
+
+*Dummy bitline counted twice.* With the drawn tile the stored-0 margin in the access testbench fell
+to 224 mV at tt, 180 mV at ss, 219 mV at ff, 201 mV at sf and 153 mV at fs, against 150 mV. The
+cause is that the core still adds its estimate of a whole read bitline (53.5 um, 8.0 fF) to each
+DRBL, on top of the 13.2 fF that the tile now draws. DRBL then falls at 0.26 to 0.31 of RBL's rate
+in place of 0.5, so the reference sits too close to a stored 0. The fix is in the core's wire
+estimates: a DRBL keeps only the 10 um to its tile (1.5 fF), as an RBL does. A scratch copy with
+that change gave 190 mV (fs) to 284 mV (tt) over the five corners, with slope ratios of 0.34 to 0.41.
+DRBL then still outweighs RBL by about 3.3 fF in the core, because the core carries 6.5 fF for the
+array's RBL against the 8.4 to 9.8 fF of the drawn array, to which the tile's wire was matched. We
+expect that gap to close when the core takes the array's extraction. Neither change is made yet.
+
+*Planted access fault.* Because every bench simulates the extracted tile, the planted fault that
+ties the dummy stack's top gate to VSS changes the Magic script as well as the schematic, and its
+build remakes the netlists, the layout and the LVS netlist, so LVS still matches. In a patched copy
+after ``make all``, the access testbench at tt gave a stored-0 margin of 5.4 mV and one read error.
