@@ -133,9 +133,11 @@ def core_wire_lengths():
         lengths[f"wbl{column}"] = COLUMN_TO_TILE
         lengths[f"rbl{column}"] = COLUMN_TO_TILE
 
-    # dummy and timing-replica bitlines match a whole read bitline of the drawn array
-    for net in bus("drbl", tiles) + ["trbl"]:
-        lengths[net] = DRAWN_RBL_FF / FF_PER_UM + COLUMN_TO_TILE
+    # The sense tile draws its dummy bitline as a copy of a read bitline, so only the run to the
+    # tile is left. The timing replica's bitline matches a whole read bitline of the drawn array.
+    for net in bus("drbl", tiles):
+        lengths[net] = COLUMN_TO_TILE
+    lengths["trbl"] = DRAWN_RBL_FF / FF_PER_UM + COLUMN_TO_TILE
     return lengths
 
 

@@ -51,22 +51,22 @@ Cwbl15 wbl15 VSS 1.500f
 Crbl15 rbl15 VSS 1.500f
 Cwbl16 wbl16 VSS 1.500f
 Crbl16 rbl16 VSS 1.500f
-Cdrbl0 drbl0 VSS 11.300f
-Cdrbl1 drbl1 VSS 11.300f
-Cdrbl2 drbl2 VSS 11.300f
-Cdrbl3 drbl3 VSS 11.300f
-Cdrbl4 drbl4 VSS 11.300f
-Cdrbl5 drbl5 VSS 11.300f
-Cdrbl6 drbl6 VSS 11.300f
-Cdrbl7 drbl7 VSS 11.300f
-Cdrbl8 drbl8 VSS 11.300f
-Cdrbl9 drbl9 VSS 11.300f
-Cdrbl10 drbl10 VSS 11.300f
-Cdrbl11 drbl11 VSS 11.300f
-Cdrbl12 drbl12 VSS 11.300f
-Cdrbl13 drbl13 VSS 11.300f
-Cdrbl14 drbl14 VSS 11.300f
-Cdrbl15 drbl15 VSS 11.300f
-Cdrbl16 drbl16 VSS 11.300f
+Cdrbl0 drbl0 VSS 1.500f
+Cdrbl1 drbl1 VSS 1.500f
+Cdrbl2 drbl2 VSS 1.500f
+Cdrbl3 drbl3 VSS 1.500f
+Cdrbl4 drbl4 VSS 1.500f
+Cdrbl5 drbl5 VSS 1.500f
+Cdrbl6 drbl6 VSS 1.500f
+Cdrbl7 drbl7 VSS 1.500f
+Cdrbl8 drbl8 VSS 1.500f
+Cdrbl9 drbl9 VSS 1.500f
+Cdrbl10 drbl10 VSS 1.500f
+Cdrbl11 drbl11 VSS 1.500f
+Cdrbl12 drbl12 VSS 1.500f
+Cdrbl13 drbl13 VSS 1.500f
+Cdrbl14 drbl14 VSS 1.500f
+Cdrbl15 drbl15 VSS 1.500f
+Cdrbl16 drbl16 VSS 1.500f
 Ctrbl trbl VSS 11.300f
 .ends sumac_core_wires
