@@ -29,15 +29,16 @@ Rce ce_src ce 200
 Vtrbl trbl_src 0 pwl(0 {vdd} 0.05n {vdd} 0.45n 0)
 Rtrbl trbl_src trbl 1k
 Xtiming clk we ce clkl clklb preb_core ren drwl_core sae wen trbl vdd 0 sumac_timing
-Csae sae 0 11.148f
+* SAE wire between the tiles (11.1 fF) and inside the 16 other drawn tiles (2.9 fF each)
+Csae sae 0 57.6f
 Xtails 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xresets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 
-* bitline loads: 16 read nfet drains and wire on RBL, wire on DRBL
-* (the tile carries the junctions of DRBL itself)
+* bitline loads: 16 read nfet drains, the drawn array's RBL wire (9.8 fF) and 10 um to the tile
+* on RBL; only the 10 um on DRBL, since the tile carries DRBL's wire and junctions itself
 Xrbl_drains rbl 0 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
-Crbl rbl 0 8.028f
-Cdrbl drbl 0 8.028f
+Crbl rbl 0 11.3f
+Cdrbl drbl 0 1.5f
 
 * device under test and its output load
 Xsense rbl drbl drwl preb sae dout vdd 0 sumac_sense
@@ -55,7 +56,7 @@ set bracket_lo = 0
 set bracket_hi = 0
 alterparam vdiff = $lo
 reset
-tran 20p 3.2n
+tran 20p 6n
 meas tran sae_low when v(sae)={0.1*vdd} rise=1
 meas tran sae_high when v(sae)={0.9*vdd} rise=1
 let sae_edge_ps = (sae_high - sae_low)*1e12
@@ -66,7 +67,7 @@ if dq gt 0.8*v(vdd)[0]
 end
 alterparam vdiff = $hi
 reset
-tran 20p 3.2n
+tran 20p 6n
 let dq = v(dout)[length(v(dout))-1]
 if dq lt 0.2*v(vdd)[0]
   set bracket_hi = 1
@@ -74,12 +75,12 @@ end
 
 * bisection on the StrongARM outputs
 set n = 0
-while $n < 11
+while $n < 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam vdiff = $mid
   reset
-  tran 20p 2.2n
+  tran 20p 4n
   let split = v(xsense.outr) - v(xsense.outd)
   let one = split[length(split)-1] gt 0
   if one

@@ -130,7 +130,13 @@ NOR latch.
 and an inverter sized for 25 read gates now keep them within about 10 ps.
 
 *Dummy slope.* Two cell read stacks in series discharged DRBL at 0.51 to 0.58 of a cell's slope, and
-higher at 1.8 V. The lower read nfet is lengthened to 0.45 um, which gives 0.47 to 0.54 on the tile.
+higher at 1.8 V. The lower read nfet was lengthened to 0.45 um, which gave 0.47 to 0.54 on the tile.
+Measured in the core's access testbench on the schematic, with the lighter sense tile below, the
+ratio was 0.54 to 0.61, and the lower read nfet is now 0.9 um long, which gave 0.46 (fs) to 0.55 (ff).
+With the drawn array and sense tile the ratio moved to 0.39 (fs) to 0.56 (tt): the window in which
+it is measured (RBL falling from 100 to 300 mV) also sees the skew between DRWL and the far-end RWL,
+which grew at 1.4 V with the extracted wordline. This is open; the stored-0 margin stays above
+200 mV at every corner.
 
 *Dummy bitline drop.* A first planted fault drew the dummy stack's lower nfet 4.5 um long in place of
 0.45 um, and the access testbench hardly moved (stored-0 margin 454 mV down to 366 mV at tt). Most of
@@ -144,14 +150,88 @@ and is to be looked at with the read-yield sweep.
 Supply current
 --------------
 
-The macro testbench gives 149 uA at tt against the specification's 150 uA, and the plan's budget is
-100 uA. A run of eight alternating reads and writes with a supply for each block (core alone, code 3,
-tt) split 142 uA as follows: sense tiles 57 uA, timing 27 uA, write drivers 25 uA, row drivers 9 uA,
-pulse generator 9 uA, array 8 uA, latches 6 uA, predecoders 1 uA. The sense tiles and the timing block
-are over their share. We expect much of the sense tiles' share to be the read bitline of a stored 1,
-which keeps falling after DRBL is frozen until REN drops, and the 20 fF load on each DOUT, but that
-split was not measured. The routed controller
-will add its pass-through current, so the core must come down before that lands.
+The first cut drew 149 uA at tt in the macro testbench against the specification's 150 uA, with the
+controller still in d_cosim. The core alone must now stay within 115 uA, so that the routed
+controller's 15 uA leaves 20 uA of margin.
+
+*Split by block.* A scratch run of eight alternating reads and writes on the core alone (schematic,
+tt, code 3, a supply for each block and for four groups inside the sense tile and nine inside the
+timing block) gave the split below. The same run after the changes in the next paragraphs gives the
+second column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - First cut (uA)
+     - Now (uA)
+   * - sense tiles: precharge
+     - 9.8
+     - 9.2
+   * - sense tiles: StrongARM
+     - 32.8
+     - 18.4
+   * - sense tiles: buffers and SR latch
+     - 6.9
+     - 5.8
+   * - sense tiles: DOUT drivers
+     - 8.2
+     - 6.5
+   * - timing: latch clocks
+     - 6.6
+     - 6.6
+   * - timing: sense enable
+     - 5.6
+     - 3.9
+   * - timing: precharge, REN, DRWL, WEN and the rest
+     - 14.4
+     - 13.5
+   * - write drivers
+     - 25.4
+     - 25.4
+   * - row drivers
+     - 9.3
+     - 9.3
+   * - pulse generator
+     - 8.9
+     - 8.9
+   * - array
+     - 7.5
+     - 7.5
+   * - input latches
+     - 6.7
+     - 6.7
+   * - predecoders
+     - 1.9
+     - 1.9
+   * - total
+     - 143.9
+     - 123.6
+
+The StrongARM was the first place to look, because all 17 fire on every read. Its input pair keeps its
+1.5 um2 for the offset budget but is drawn 1.5/1 in place of 3/0.5, which halves the drain junctions
+on X1 and X2. The nfet latch pair went from 4/0.25 to 2/0.25, the pfet latch pair from 1 to 0.42 um,
+and the tail switch from 2 to 1 um. X1 and X2 lost their own reset pfets, since they recharge through
+the latch nfets while the outputs are reset. The SR latch pfets went from 1.26 to 0.84 um and the
+precharge pfets from 0.84 to 0.42 um. These cut the StrongARM's share by 14 uA and the sense-enable
+driver's by 1.7 uA. Over 200 mismatch samples at ff and 1.4 V (``signoff sim signoff/sumac.toml
+saoffset --corner ff``, schematic tile) the offset sigma went from 5.1 mV to 5.3 mV.
+
+*REN released at the trip.* REN fell three stages after SAE, so a stored 1 pulled its RBL to 0 V on
+every read. REN now falls one stage after the timing replica trips, with DRWL, so both bitlines stop
+before SAE. At tt the RBL of a stored 1 had still fallen to 0.30 V by SAE, since it slews at about
+4 V/ns, so the precharge share fell by only 0.6 uA.
+
+*Trapezoidal ringing.* With a supply per block and the trapezoidal method, the replica column's supply
+showed -2 uA and an unused supply of the timing block +5.5 uA, which no device can draw. The
+capacitive currents through the supply sources ring with trapezoidal integration. Gear integration
+removes both, and the split above is taken with it. On the single supply of the whole core the two
+methods differ by about 1 uA (144.9 and 143.9 uA), so the macro testbench keeps the faster
+trapezoidal method.
+
+What remains is mostly fixed by the function: the write drivers charge eight write bitlines of 40 to
+80 fF (wire and the graded write gates' junctions) on every write, each read toggles eight DOUT lines
+of 20 fF, and every write flips 16 cells whose weak devices have 1.7 um2 gates on QB.
 
 Calibration logic
 -----------------
@@ -432,7 +512,9 @@ estimates: a DRBL keeps only the 10 um to its tile (1.5 fF), as an RBL does. A s
 that change gave 190 mV (fs) to 284 mV (tt) over the five corners, with slope ratios of 0.34 to 0.41.
 DRBL then still outweighs RBL by about 3.3 fF in the core, because the core carries 6.5 fF for the
 array's RBL against the 8.4 to 9.8 fF of the drawn array, to which the tile's wire was matched. We
-expect that gap to close when the core takes the array's extraction. Neither change is made yet.
+expect that gap to close when the core takes the array's extraction. The core now keeps only the
+10 um run on each DRBL and takes the array's extraction; at tt the stored-0 margin is then 305 mV,
+and 205 mV at fs, the lowest.
 
 *Planted access fault.* Because every bench simulates the extracted tile, the planted fault that
 ties the dummy stack's top gate to VSS changes the Magic script as well as the schematic, and its

@@ -109,3 +109,79 @@ Cases from the second review of the plan
        real pulse generator, row driver and wire loads, at the far-end wordline's 50% points, which is
        also where the model defines its pulse. The fit must not use that run.
      - The model is not built yet. Its row model_pulse is listed as pending with this rule.
+
+Review of the first cut and of the plan's later parts
+------------------------------------------------------
+
+The landed first cut was read as netlists and waveforms, and the changed parts of the plan were
+reviewed again by a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The planted access fault tied the dummy stack's gate low in the sense tile's schematic only.
+       Once the tile is drawn, every bench simulates its extraction, so the fault would not be seen.
+     - high
+     - The fault's patch changes the Magic script as well as the schematic, and its build remakes the
+       netlists, the layout and the LVS netlist, so LVS still matches.
+     - faults check (dummy_gate_tied_low fails sense_margin_zero) with sumac_sense drawn
+   * - R9
+     - The routed controller would pass DIN through port buffers, its multiplexer and output buffers,
+       which draws 15 to 18 uA on the alternating pattern and takes the macro past 150 uA.
+     - high
+     - DIN goes straight to the core's input latches, and only ADDR, WE, CE, the replica data and
+       CODE pass the controller. The core is held to 115 uA and the controller to 15 uA.
+     - macro prints core_idd_ua, controller_idd_ua and idd_ua from separate supplies (row
+       core_supply_current). The routed controller in the macro bench comes later and is listed.
+   * - R10
+     - With the routed controller, the extracted blocks and the fault reruns, CI would take 31 to
+       44 minutes against its aim of 30.
+     - high
+     - Function rows stay on d_cosim, the flow bench times the database that the build made, and CI's
+       wall time is recorded with every change that moves it.
+     - CI wall time in the design notes. The flow bench and the routed controller come later.
+   * - R11
+     - At ss and fs a read in the cycle after a marginal test write finished the write, so the
+       controller kept code 2 with only 1.19 times b0's minimum pulse.
+     - medium
+     - One idle cycle separates each test write from its read-back (10 cycles a code, at most 83
+       cycles to READY). The pulse and msbwrite benches follow the same sequence.
+     - row kept_margin on the pulse bench at every corner; controller bench cases "marginal write
+       below threshold"; macro kept code against the pulse bench's first pass
+   * - R12
+     - The model's agreement row could not fail, because the reference used the same row driver and
+       cell that the fit simulates.
+     - medium
+     - The cell is fitted alone, and the reference is the whole chain in the pulse bench, at interior
+       points too.
+     - model_pulse; the model is not built yet and is listed
+   * - R13
+     - The offset bench fired SAE with a 100 ps edge, sharper than the core's.
+     - medium
+     - The offset bench drives SAE from the core's own timing block, loaded by the other 16 tiles'
+       tail switches, resets and SAE wire.
+     - sense_offset; saoffset prints the SAE edge beside the offset
+   * - R14
+     - A stored 1 pulled RBL to 0 V on every read and RWL stayed up long after SAE, and kickback moved
+       both floating inputs while the StrongARM resolved.
+     - medium
+     - REN falls with DRWL one stage after the timing replica trips, so both bitlines stop before SAE.
+     - core_supply_current; read-yield sweep with both stored values at ss and sf
+   * - R15
+     - The sense margins were taken with abs(), so a swapped reference still showed margin.
+     - low
+     - The margins are signed, positive in the direction that reads correctly.
+     - sense_margin_one and sense_margin_zero
+   * - R16
+     - The estimated wire loads of the array and the replica column sat inside their own netlists, so
+       those could not serve as LVS schematics.
+     - low
+     - The loads moved to the core and were dropped once the blocks were drawn.
+     - LVS of sumac_array and sumac_replica
