@@ -129,22 +129,17 @@ let diff_zero_mv = (rbl_zero - drbl_zero)*1000
 echo "diff_one_mv = $&diff_one_mv"
 echo "diff_zero_mv = $&diff_zero_mv"
 
-* Dummy bitline slope against a stored 1's RBL, while RBL falls from 100 to 300 mV below
-* the precharge. DRBL must still be discharging at the end of the window.
+* Dummy bitline slope against a stored 1's RBL, as the ratio of their falls while RBL goes
+* from 100 to 300 mV below the precharge. A DRBL frozen inside the window lowers the ratio.
 meas tran rbl_start find v(xcore.rbl15) at=t_read
 let level_a = rbl_start - 0.1
 let level_b = rbl_start - 0.3
 meas tran t_a when v(xcore.rbl15)=$&level_a fall=1 from=t_read
 meas tran t_b when v(xcore.rbl15)=$&level_b fall=1 from=t_read
-meas tran t_freeze when v(xcore.drwl)={vdd/2} fall=1 from=t_read
 meas tran drbl_a find v(xcore.drbl15) at=t_a
 meas tran drbl_b find v(xcore.drbl15) at=t_b
-if t_b lt t_freeze
-  let drbl_slope_ratio = (drbl_a - drbl_b)/0.2
-  echo "drbl_slope_ratio = $&drbl_slope_ratio"
-else
-  echo "error: DRBL is frozen before RBL has fallen 300 mV"
-end
+let drbl_slope_ratio = (drbl_a - drbl_b)/0.2
+echo "drbl_slope_ratio = $&drbl_slope_ratio"
 
 * Access time only when both outputs changed to the stored data.
 if read_errors eq 0

@@ -145,6 +145,18 @@ before DRWL rises, not the stack's discharge. The planted fault now ties the dum
 the stored-0 margin row catches at every corner. The charge-sharing share of the reference is open
 and is to be looked at with the read-yield sweep.
 
+*Offset window.* With the drawn tile, 431 of the 1000 offset runs of the first CI run with it gave no
+value ("the decision does not change within +-100 mV"), starting at tt and 1.4 V. The StrongARM
+outputs carry about 10 fF of wiring each in the drawn tile, so a 100 mV input took longer than the
+3.2 ns transient to reach DOUT. The brackets now run for 6 ns and the bisection steps for 4 ns, and a
+run of two samples at tt and 1.4 V (``signoff sim signoff/sumac.toml saoffset --corner tt --at
+vdd=1.4 --samples 2``) gave values again.
+
+*Slope error hid the access fault.* The access testbench printed an error when DRBL was frozen before
+RBL had fallen 300 mV, so with the planted dummy-gate fault the run at ss gave no value at all, and
+the stored-0 margin row could not go from pass to fail. The slope ratio is now the ratio of the two
+falls over the window, so a DRBL that stops inside it gives a low ratio, which its row fails.
+
 *Latch clock skew.* CLKL to CLKLB skew was 110 ps at ss, and resized clock stages bring it to 25 ps.
 
 Supply current
