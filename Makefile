@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout lvs benches layout-png macro test check clean
+.PHONY: all generated netlists rtl layout lvs benches layout-png macro read-yield drift test check clean
 
 all: generated netlists rtl layout lvs benches
 
@@ -84,6 +84,16 @@ $(BUILD)/bench/sense_drivers.spice: $(DRIVERS)
 # Main job: the whole macro at one corner
 macro: all
 	signoff sim signoff/sumac.toml macro --corner $(CORNER)
+
+# Read yield of one column with its sense tile, under mismatch at ss and sf
+read-yield: all
+	signoff sim bench/read_yield.toml readyield --corner ss --samples 200 -j 2 --out $(BUILD)/read_yield/ss
+	signoff sim bench/read_yield.toml readyield --corner sf --samples 200 -j 2 --out $(BUILD)/read_yield/sf
+
+# Write pulse kept from a calibration at 0 C, against the minimum passing pulse at 85 C
+drift: all
+	signoff sim bench/drift.toml drift --corner ss --out $(BUILD)/drift/ss
+	signoff sim bench/drift.toml drift --corner sf --out $(BUILD)/drift/sf
 
 check:
 	$(PYTHON) -m unittest discover -s tests -t . -v
