@@ -193,7 +193,7 @@ wire loads:
      - 
    * - CPU time
      - 12 s
-     - 14 s
+     - 15 s
      - 24 s
      - 
 
@@ -480,7 +480,52 @@ error too. The samples are judged at the corners' own 1.4 V and 0 C. Figures fro
      - 10.8 mV
      - 12.3 mV
    * - Wall time on two cores
-     - 23 minutes
-     - 18 minutes
+     - 20 minutes
+     - 19 minutes
 
-The two corners together took 78 minutes of CPU (4,704 s).
+The two corners together took 78 minutes of CPU (4,704 s). The least margins of both corners fall
+on the same two samples (157 for a stored 1 and 106 for a stored 0), since a sample's seed gives the
+same draw at each corner.
+
+The cell reads with less current when hot at ss (38.6 uA at 85 C against 44.4 uA at 0 C), and the
+off read nfets of the other 15 cells leak most at ff and 85 C, so the same 200 samples were also run
+at the crossings of 1.4 V and 85 C, for example ``signoff sim bench/read_yield.toml readyield --corner
+ff --samples 200 -j 3 --at vdd=1.4 --at temp=85``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.4 V, 85 C
+     - ff, 1.4 V, 85 C
+     - sf, 1.4 V, 85 C
+   * - Samples
+     - 200
+     - 200
+     - 200
+   * - read_errors
+     - 0 in every sample
+     - 0 in every sample
+     - 0 in every sample
+   * - Least margin_one_mv
+     - 275 mV
+     - 242 mV
+     - 278 mV
+   * - Least margin_zero_mv
+     - 160 mV
+     - 167 mV
+     - 187 mV
+   * - Sigma of margin_one_mv
+     - 41.8 mV
+     - 36.5 mV
+     - 40.2 mV
+   * - Sigma of margin_zero_mv
+     - 8.3 mV
+     - 8.2 mV
+     - 9.0 mV
+   * - CPU time
+     - 2,492 s
+     - 2,419 s
+     - 2,136 s
+
+The stored 0 is the weaker read at every corner and crossing, and ss at 85 C gives its least margin.
