@@ -92,8 +92,8 @@ read-yield: all
 
 # Write pulse kept from a calibration at 0 C, against the minimum passing pulse at 85 C
 drift: all
-	signoff sim bench/drift.toml drift --corner ss --out $(BUILD)/drift/ss
-	signoff sim bench/drift.toml drift --corner sf --out $(BUILD)/drift/sf
+	signoff sim signoff/sumac.toml drift --corner ss --out $(BUILD)/drift/ss
+	signoff sim signoff/sumac.toml drift --corner sf --out $(BUILD)/drift/sf
 
 check:
 	$(PYTHON) -m unittest discover -s tests -t . -v

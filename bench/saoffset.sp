@@ -18,15 +18,16 @@ Vdrwl drwl_src 0 0
 Rdrwl drwl_src drwl 200
 
 * Sense enable from the core's own timing block in a read cycle, so the edge is the one that
-* the core gives at this corner. TRBL is pulled down as the replica stacks would, and the other
+* the core gives at this corner. The cycle starts from a CLK edge, so the timing block's state does
+* not hang on the operating point. TRBL is pulled down as the replica stacks would, and the other
 * 16 tiles load SAE through their tail switches and output resets.
-Vclk clk_src 0 {vdd}
+Vclk clk_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
 Rclk clk_src clk 200
 Vwe we_src 0 0
 Rwe we_src we 200
 Vce ce_src 0 {vdd}
 Rce ce_src ce 200
-Vtrbl trbl_src 0 pwl(0 {vdd} 0.05n {vdd} 0.45n 0)
+Vtrbl trbl_src 0 pwl(0 {vdd} 0.4n {vdd} 0.8n 0)
 Rtrbl trbl_src trbl 1k
 Xtiming clk we ce clkl clklb preb_core ren drwl_core sae wen trbl vdd 0 sumac_timing
 * SAE wire between the tiles (11.1 fF) and inside the 16 other drawn tiles (2.9 fF each)

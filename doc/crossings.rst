@@ -8,7 +8,8 @@ the paired corners leave some combinations out. The crossing runs below take a p
 the other extremes of supply and temperature: slow process at 1.4 V and 85 C, fast process at 1.4 V
 and 85 C, and fast process at 1.8 V and 0 C. The write pulse needs a crossing in time as well,
 because it is trimmed once at start-up and the die may warm up afterwards. Last, the read path is
-run under mismatch. None of these runs is in CI, and none of them changed a circuit.
+run under mismatch. Of these, only the drift testbench is in CI (rows drift_margin and drift_write at
+ss and sf), and none of the runs changed a circuit.
 
 Every figure on this page was simulated on the design at commit 81bd22b (the later commits of this
 branch add only testbenches and this page). Where a bench includes sumac_array, sumac_replica or
@@ -373,7 +374,7 @@ Write pulse drift
 -----------------
 
 The trim runs once, at start-up, so a die calibrated cold keeps its code as it warms. The drift
-testbench (``bench/drift.sp``, configured in ``bench/drift.toml`` and run by ``make drift``) has the
+testbench (``bench/drift.sp``, a bench of ``signoff/sumac.toml`` and run alone by ``make drift``) has the
 pulse testbench's circuit. It calibrates at the corner's own 1.4 V and 0 C in the controller's
 sequence and keeps the code after the first passing one, then bisects b0's minimum passing pulse for
 writing 0 and for writing 1 at the far-end replica. It then sets the temperature to 85 C inside the
