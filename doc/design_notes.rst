@@ -411,11 +411,11 @@ the logic row (the StrongARM's output buffers, the NOR SR latch and the DOUT dri
 a VSS rail, the dummy read stack and the tail switch, the StrongARM nfets in one column, and the
 StrongARM pfets beside the two precharge pfets under a second VDD rail. The input pair and the nfet
 latch pair are each split into two fingers and placed in two mirrored halves (dummy, latch, input,
-input, latch, dummy), so both pairs are common-centroid with a dummy at each end. A dummy's gate,
-drain and source all sit on the output next to it, so OUTR and OUTD carry equal dummy loads and LVS
-drops the dummies. The pfet latch pair and the two reset pfets share one strip with dummies tied to
-VDD at its ends, and both precharge pfets share one strip and one PREB contact. Every device has its
-schematic size.
+input, latch, dummy), so both pairs are common-centroid with a dummy at each end. A dummy's gate and
+outer diffusion are tied to VSS, so it only shares the drain of the latch nfet next to it, and OUTR
+and OUTD each carry two such dummies. The pfet latch pair and the two reset pfets share one strip
+with dummies tied to VDD at its ends, and both precharge pfets share one strip and one PREB contact.
+Every device has its schematic size.
 
 .. image:: layout_sumac_sense.png
 
@@ -446,26 +446,26 @@ DRBL at sense enable. Figures from ``signoff run signoff/sumac_sense.toml``, ext
    * - tt
      - 0
      - 486 mV
-     - 280 mV
+     - 281 mV
    * - ss
      - 0
      - 415 mV
-     - 218 mV
+     - 219 mV
    * - ff
      - 0
-     - 430 mV
+     - 431 mV
      - 263 mV
    * - sf
      - 0
      - 418 mV
-     - 258 mV
+     - 259 mV
    * - fs
      - 0
      - 394 mV
      - 186 mV
 
-The run had no DRC error in KLayout's deck or Magic's full rules and an LVS match (30 devices, 8
-ports), and took 51 s of CPU for all five corners, with extraction and the rule checks.
+The run had no DRC error in KLayout's deck or Magic's full rules and an LVS match (40 devices, 8
+ports), and took about 36 s for all five corners, with extraction and the rule checks.
 
 *Access testbench with the drawn tile.* Once sumac_sense has its layout key, every bench of the macro
 simulates the tile's extraction. At tt (``signoff sim signoff/sumac.toml access --corner tt``, with
@@ -520,3 +520,76 @@ and 205 mV at fs, the lowest.
 ties the dummy stack's top gate to VSS changes the Magic script as well as the schematic, and its
 build remakes the netlists, the layout and the LVS netlist, so LVS still matches. In a patched copy
 after ``make all``, the access testbench at tt gave a stored-0 margin of 5.4 mV and one read error.
+
+*Sense tile supply charge.* A scratch supply split of the core (tt, extracted blocks, alternating
+checkerboard reads and writes at 50 MHz) put the StrongARM pfets, which restore OUTR, OUTD, X1 and
+X2 after every read, at 29.5 uA of the macro's current, and the restore is set almost wholly by the
+capacitance of the two outputs. Each output carried about 26 fF, half of it wiring. The four
+matching dummies also had their gates on the outputs, and their outer diffusions added junctions. We
+tied each dummy's gate and outer end to VSS, so an output keeps only the drain that its dummy shares
+with the latch nfet, and the outer ends go to a VSS spine on metal 1 to the right of the drain
+tracks. The dummies are now in the schematic, since LVS no longer drops them. OUTR's gate track now
+stops at its last latch gate and joins its drain track there, in place of a run to the top of the
+tile, and each output's drain track starts at its lowest drain.
+
+The charge was measured with a scratch copy of the tile testbench that gives the tile its own
+supply, lets CLK fall at 12 ns and integrates the tile's supply current from 1.5 to 21.5 ns, which
+covers one read with its restore and bitline precharge (tt, the extracted tile of
+``signoff run signoff/sumac_sense.toml``). The wiring is Magic's extraction of the tile, with every
+coupling counted to the net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Tile supply charge, read of a stored 1
+     - 168.2 fC
+     - 162.8 fC
+   * - Tile supply charge, read of a stored 0
+     - 109.7 fC
+     - 99.5 fC
+   * - Charge in the restore half (CLK low), stored 1 and 0
+     - 91.2 and 65.5 fC
+     - 88.1 and 60.4 fC
+   * - OUTR and OUTD wiring
+     - 10.5 and 10.0 fF
+     - 8.6 and 8.6 fF
+   * - Of which OUTR to OUTD
+     - 3.0 fF
+     - 1.9 fF
+   * - Drain junction area on each output
+     - 2.11 um2
+     - 0.79 um2
+   * - Dummy gates on each output
+     - 2 (1/0.25)
+     - none
+   * - Nominal offset at ss, 1.4 V
+     - 12.3 mV
+     - -10.4 mV
+   * - Nominal offset at ff, 1.4 V
+     - 14.6 mV
+     - -13.9 mV
+   * - Read access at ss and tt
+     - 3.87 and 1.70 ns
+     - 3.65 and 1.61 ns
+   * - Offset sigma at ff, 1.4 V, 200 samples
+     - 9.5 mV
+     - 8.6 mV
+
+The mean of the two reads fell from 139.0 to 131.2 fC a tile, which is about 3.3 uA for 17 tiles at
+one read every 40 ns. The offsets are nominal runs of ``signoff sim signoff/sumac.toml saoffset
+--corner ss --at vdd=1.4 --samples 0`` (and ``--corner ff``), and the access times come from
+``signoff sim signoff/sumac.toml access --corner ss`` and ``--corner tt``, all with the extracted
+tile. The offset sigma comes from ``--corner ff --at vdd=1.4 --samples 200 -j 2`` on the same seed,
+also with the extracted tile. Before and after it is above both the 8 mV of the offset row and the
+5.3 mV that the schematic tile gave. With 20 samples it was 10.7 mV before and 9.8 mV after. The offset changed sign because OUTR lost more wiring than
+OUTD. The two totals are now equal, so what remains must come from how the wiring is shared out:
+OUTR couples 1.27 fF to X1 against 1.05 fF from OUTD to X2, 0.33 fF to DRBL against 0.20 fF, and
+0.12 fF to SAE against 0.29 fF. These runs did not separate the three. Two variants were run and
+dropped. Spreading the drain tracks to equal spacings around TAIL saved no charge and took the
+offset to -11.9 mV (ss) and -15.8 mV (ff). NOR pfets of 0.42 um in the SR latch, tried in a scratch
+copy of the extracted netlist, saved a further 2.7 fC a read but delayed DOUT after SAE on a stored
+0 from 804 to 938 ps at tt. The access margins and the dummy slope ratio did not move (306 mV
+stored-0 margin and 0.56 at tt, 241 mV and 0.41 at ss).

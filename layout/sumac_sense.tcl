@@ -316,7 +316,8 @@ wire m1 0.26 6.4 6.845 7.0 6.845
 via 7.0 6.845
 
 # StrongARM nfets: input pair and nfet latch pair as A B B A in two mirrored halves.
-# Each half ends in a dummy on OUTR and one on OUTD, so both outputs carry the same junctions.
+# Each half ends in a dummy at either end, gate and outer diffusion on VSS, so that each output
+# keeps only the junction that it shares with its latch nfet.
 set xn 2.95
 set yn2 8.42
 set vss_a 8.025
@@ -331,10 +332,10 @@ wire li 0.17 7.25 $vss_b 7.25 $vss_a
 
 # Gate tracks on metal 1 at the left: OUTD, OUTR, VSS, DRBL, VSS, RBL; the shields keep
 # the outputs' swing off DRBL
-set track [dict create RBL 2.345 DRBL 1.545 OUTR 0.745 OUTD 0.2]
+set track [dict create RBL 2.345 DRBL 1.545 OUTR 0.745 OUTD 0.2 VSS 1.945]
 foreach base [list $yn2 $yn3] gates {
-    {1 OUTR 3 OUTD 5 RBL 7 DRBL 9 OUTR 11 OUTD}
-    {1 OUTD 3 OUTR 5 DRBL 7 RBL 9 OUTD 11 OUTR}
+    {1 VSS 3 OUTD 5 RBL 7 DRBL 9 OUTR 11 VSS}
+    {1 VSS 3 OUTR 5 DRBL 7 RBL 9 OUTD 11 VSS}
 } {
     foreach {index net} $gates {
         lassign [gate_pad n v $xn $base $spans $index [lindex $half_one $index 2] lo] x y
@@ -350,7 +351,7 @@ mcon 1.945 7.485
 wire m1 0.23 1.145 5.2 1.145 $strip_top
 wire m1 0.23 1.945 7.485 1.945 $strip_top
 
-set y_a 19.525
+set y_join [expr {$yn3 + [mid $spans 3]}]
 set y_v 19.975
 set y_sae 19.925
 set y_outd 20.425
@@ -359,33 +360,40 @@ set yp1 21.175
 set top 22.325
 wire m1 0.23 2.345 [expr {$yn2 + [mid $spans 5]}] 2.345 $y_v
 wire m1 0.23 1.545 5.305 1.545 $y_v
-wire m1 0.23 0.745 5.4 0.745 $y_a
+wire m1 0.23 0.745 5.4 0.745 $y_join
 wire m1 0.23 0.2 5.4 0.2 $y_outd
 
-# Drain and source tracks on metal 2 at the right, in mirror order: OUTR, X1, TAIL, X2, OUTD
+# Drain and source tracks on metal 2 at the right, in mirror order: OUTR, X1, TAIL, X2, OUTD.
+# The dummies' outer ends go on metal 1 to a VSS spine beyond the tracks.
 set right [dict create OUTR 4.10 X1 4.50 TAIL 4.90 X2 5.30 OUTD 5.70]
+set x_spine 6.35
 foreach base [list $yn2 $yn3] contacts {
-    {0 OUTR 2 OUTR 4 X1 6 TAIL 8 X2 10 OUTD 12 OUTD}
-    {0 OUTD 2 OUTD 4 X2 6 TAIL 8 X1 10 OUTR 12 OUTR}
+    {0 VSS 2 OUTR 4 X1 6 TAIL 8 X2 10 OUTD 12 VSS}
+    {0 VSS 2 OUTD 4 X2 6 TAIL 8 X1 10 OUTR 12 VSS}
 } {
     foreach {index net} $contacts {
         set y [expr {$base + [mid $spans $index]}]
-        set tx [dict get $right $net]
         mcon [expr {$xn + 0.635}] $y
+        if {$net eq "VSS"} {
+            rect m1 [expr {$xn + 0.49}] [expr {$y - 0.13}] [expr {$x_spine + 0.115}] [expr {$y + 0.13}]
+            continue
+        }
+        set tx [dict get $right $net]
         set end [expr {$tx + 0.16}]
         if {$net eq "X1"} {set end 5.30}
         rect m1 [expr {$xn + 0.49}] [expr {$y - 0.13}] $end [expr {$y + 0.13}]
         via $tx $y
     }
 }
+wire m1 0.23 $x_spine $vss_a $x_spine [expr {$yn3 + [mid $spans 12]}]
 
-# X1 and X2 over the same length, and OUTR and OUTD likewise
+# X1 and X2 over the same length; each output's drain track runs from its lowest drain
 set y_first [expr {$yn2 + [mid $spans 4]}]
 set y_last [expr {$yn3 + [mid $spans 8]}]
 wire m2 0.26 4.50 $y_first 4.50 $y_last
 wire m2 0.26 5.30 $y_first 5.30 $y_last
-wire m2 0.26 4.10 [expr {$yn2 + [mid $spans 0]}] 4.10 $y_pad
-wire m2 0.26 5.70 [expr {$yn2 + [mid $spans 0]}] 5.70 $y_outd
+wire m2 0.26 4.10 [expr {$yn2 + [mid $spans 2]}] 4.10 $y_pad
+wire m2 0.26 5.70 [expr {$yn2 + [mid $spans 10]}] 5.70 $y_outd
 wire m2 0.26 4.90 5.595 4.90 [expr {$yn3 + [mid $spans 6]}]
 
 # SAE on metal 3 at the tile's edge, away from the bitlines and the StrongARM's nodes
@@ -402,8 +410,9 @@ wire m2 0.26 0.965 3.6 0.965 $high
 wire m2 0.26 0.745 5.4 0.745 4.05
 wire m2 0.26 0.745 4.05 1.415 4.05
 wire m2 0.26 1.415 4.05 1.415 $low
-via 0.745 $y_a y x
-wire m2 0.26 0.745 $y_a 4.10 $y_a
+# OUTR's gate track joins its drain track at its last latch gate
+via 0.745 $y_join y x
+wire m2 0.26 0.745 $y_join 4.10 $y_join
 via 2.345 $y_v y y
 via 1.545 $y_v y y
 

@@ -100,6 +100,31 @@ C {devices/lab_pin.sym} 1220 -330 0 1 {name=l42 lab=OUTD}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l44 lab=X2}
 
+T {dummy ends of the StrongARM nfet
+strips, gate and outer end on VSS so
+that only the drain shared with the
+latch nfet loads each output} 1160 -240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=M33 W=1 L=0.25 nf=1 ad=0.15 pd=1.3 as=0.29 ps=2.58 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -120 0 0 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l130 lab=OUTR}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 20 0 0 {name=M34 W=1 L=0.25 nf=1 ad=0.15 pd=1.3 as=0.29 ps=2.58 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 20 0 0 {name=l133 lab=VSS}
+C {devices/lab_pin.sym} 1220 -10 0 1 {name=l134 lab=OUTR}
+C {devices/lab_pin.sym} 1220 20 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=M35 W=1 L=0.25 nf=1 ad=0.15 pd=1.3 as=0.29 ps=2.58 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l138 lab=OUTD}
+C {devices/lab_pin.sym} 1220 160 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 1220 190 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M36 W=1 L=0.25 nf=1 ad=0.15 pd=1.3 as=0.29 ps=2.58 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l141 lab=VSS}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l142 lab=OUTD}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l144 lab=VSS}
+
 T {pfet latch pair, small: its offset
 is divided by 14 or more at 1.4 V} 1400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -440 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
