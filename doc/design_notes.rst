@@ -245,6 +245,64 @@ What remains is mostly fixed by the function: the write drivers charge eight wri
 80 fF (wire and the graded write gates' junctions) on every write, each read toggles eight DOUT lines
 of 20 fF, and every write flips 16 cells whose weak devices have 1.7 um2 gates on QB.
 
+*With the drawn blocks.* The first CI run with the extracted array, replica column and sense tiles
+gave 158.4 uA for the core and 159.0 uA in all at tt (macro testbench), over both the 115 uA of our
+own row and the specification's 150 uA. The same scratch split (gear, tt, code 3), now with the
+extracted blocks and a supply for each group of pull-ups inside the timing block, the sense tile,
+the write and the row drivers, gave 154.8 uA for the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - uA
+   * - sense tiles: StrongARM restore (outputs, X1, X2)
+     - 29.5
+   * - sense tiles: bitline precharge
+     - 10.4
+   * - sense tiles: SR latch and its input inverters
+     - 8.7
+   * - sense tiles: DOUT drivers (20 fF loads)
+     - 8.5
+   * - write drivers: WBL
+     - 24.3
+   * - write drivers: NAND
+     - 5.6
+   * - array (cells flipping, QB's 4 um weak gates)
+     - 9.0
+   * - pulse generator (WPULSE 3.3, delay 3.1, buffers 1.8, NAND 0.6)
+     - 8.9
+   * - row drivers: WWL and WWLB 6.0, write path 3.3, RWL 3.2
+     - 12.5
+   * - timing: latch clocks 6.6, SAE 6.6, WEN 4.1, DRWL 3.6, REN 2.9, PREB 2.8, TRBL 1.4, RD 0.7
+     - 28.7
+   * - input latches (Q 3.5, DB 2.4, keeper 0.8)
+     - 6.6
+   * - predecoders
+     - 1.9
+
+The write bitlines (40 to 90 fF each, mostly the graded write gates' junctions), the cells' weak
+gates and the DOUT loads are set by the function and the pattern, which flips every cell written
+and every DOUT read. The StrongARM's restore is about 70 fC a tile a read. Three changes were
+measured on the scratch split, each on the extracted netlist:
+
+- The output dummies' gates tied to VSS: no change (29.55 against 29.54 uA), because a device with
+  gate, drain and source on one node stores no charge between them.
+- REN released from TRBL itself in place of the first stage after the trip: 0.4 uA less in the
+  precharge. At tt the RBL of a stored 1 falls to about 0.1 V anyway, because it slews at about
+  4 V/ns and the far end of RWL falls late, and the StrongARM's kickback pulls every bitline down by
+  a further 0.3 to 0.4 V. Not adopted.
+- Every wiring capacitance on OUTR and OUTD removed, as the bound of what the layout can give:
+  7.7 uA less. Half the input pair's area gave 3.8 uA less.
+
+The drawn tile was then rerouted (Sense tile supply charge, under Layout), for about 3.3 uA, and the
+input pair doubled for the offset row (Offset on the drawn tile), for about 7 uA more. The scratch
+split with both gave 158.4 uA for the core (sense tiles 60.8 uA), so the macro testbench is expected
+near 162 uA. The specification's 150 uA and our own 115 uA are therefore not met. The first cut's
+StrongARM resizing, REN at the trip and the tile's reroute are the three recorded attempts, and the
+rows stay listed. What is left would take a change of the cell (weak devices with less gate on QB,
+shared write-bitline diffusions between mirrored rows) or of the sense scheme.
+
 Calibration logic
 -----------------
 
@@ -605,3 +663,17 @@ offset to -11.9 mV (ss) and -15.8 mV (ff). NOR pfets of 0.42 um in the SR latch,
 copy of the extracted netlist, saved a further 2.7 fC a read but delayed DOUT after SAE on a stored
 0 from 804 to 938 ps at tt. The access margins and the dummy slope ratio did not move (306 mV
 stored-0 margin and 0.56 at tt, 241 mV and 0.41 at ss).
+
+*Offset on the drawn tile.* The offset row runs on the extracted tile, and there the sigma was
+9.8 mV over 20 samples at ff and 1.4 V (8.6 mV over 200), against 5.3 mV on the schematic tile. The
+drawn input pair is two fingers of 0.75/1 where the schematic had one device of 1.5/1, and the
+kit's mismatch model gives the narrow fingers more spread. To find the device that sets it, the
+20 sample decks of that run were run again with one pair resized in the extracted netlist (scratch
+script, same seeds): the input pair at twice the area gave 6.6 mV, the pfet latch at twice the width
+9.6 mV and the nfet latch at twice the length 9.3 mV. The input pair is now 3/1 a side, drawn as two
+fingers of 1.5/1, and ``signoff sim signoff/sumac.toml saoffset --corner ff --at vdd=1.4 --samples
+20`` gives 6.4 mV. An input pair of 2.25/1 a side gave 7.7 mV at ff and 7.4 mV at ss, too close to
+the limit. Neither a faster SAE edge (the sense-enable driver doubled, 155 against 272 ps at ff)
+moved the sigma (9.9 against 9.8 mV), so the edge is not the cause. With the larger pair the access
+testbench gives 3.52 ns, 793 mV and 216 mV at ss and 1.59 ns, 914 mV and 273 mV at tt (read access,
+stored-1 and stored-0 margins). The larger gates cost supply current, as the next section says.

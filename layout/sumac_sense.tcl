@@ -321,7 +321,7 @@ via 7.0 6.845
 set xn 2.95
 set yn2 8.42
 set vss_a 8.025
-set half_one {c {g 0.25 1.0} c {g 0.25 1.0} c {g 1 0.75} c {g 1 0.75} c {g 0.25 1.0} c {g 0.25 1.0} c}
+set half_one {c {g 0.25 1.0} c {g 0.25 1.0} c {g 1 1.5} c {g 1 1.5} c {g 0.25 1.0} c {g 0.25 1.0} c}
 set spans [fet_strip n v $xn $yn2 $half_one]
 set yn3 [expr {$yn2 + 5.47}]
 fet_strip n v $xn $yn3 $half_one

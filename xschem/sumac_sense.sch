@@ -66,16 +66,16 @@ C {devices/lab_pin.sym} 740 -470 0 1 {name=l22 lab=DRBL}
 C {devices/lab_pin.sym} 740 -440 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 740 -410 0 1 {name=l24 lab=VSS}
 
-T {StrongARM input pair, 1.5 um2 each
-for 4.7 mV offset sigma, drawn long
-(1.5/1) to keep the drains on X small;
+T {StrongARM input pair, 3 um2 each,
+drawn as two 1.5/1 fingers: the drawn
+tile gave 9.8 mV offset sigma at 1.5 um2;
 the tail switch is half the old size} 920 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -440 0 0 {name=M7 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -440 0 0 {name=M7 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -440 0 0 {name=l25 lab=RBL}
 C {devices/lab_pin.sym} 980 -470 0 1 {name=l26 lab=X1}
 C {devices/lab_pin.sym} 980 -440 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 980 -410 0 1 {name=l28 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M8 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M8 W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -300 0 0 {name=l29 lab=DRBL}
 C {devices/lab_pin.sym} 980 -330 0 1 {name=l30 lab=X2}
 C {devices/lab_pin.sym} 980 -300 0 1 {name=l31 lab=VSS}
