@@ -673,7 +673,7 @@ script, same seeds): the input pair at twice the area gave 6.6 mV, the pfet latc
 9.6 mV and the nfet latch at twice the length 9.3 mV. The input pair is now 3/1 a side, drawn as two
 fingers of 1.5/1, and ``signoff sim signoff/sumac.toml saoffset --corner ff --at vdd=1.4 --samples
 20`` gives 6.4 mV. An input pair of 2.25/1 a side gave 7.7 mV at ff and 7.4 mV at ss, too close to
-the limit. Neither a faster SAE edge (the sense-enable driver doubled, 155 against 272 ps at ff)
-moved the sigma (9.9 against 9.8 mV), so the edge is not the cause. With the larger pair the access
+the limit. A faster SAE edge (the sense-enable driver doubled, 155 against 272 ps at ff)
+left the sigma where it was (9.9 against 9.8 mV), so the edge is not the cause. With the larger pair the access
 testbench gives 3.52 ns, 793 mV and 216 mV at ss and 1.59 ns, 914 mV and 273 mV at tt (read access,
 stored-1 and stored-0 margins). The larger gates cost supply current, as the next section says.

@@ -24,7 +24,8 @@ No limit of the specification was eased for any of them.
        half the rate of a cell's RBL. Sense enable comes from an nfet replica discharge.
      - access bench, which prints RBL minus DRBL at sense enable for both stored values with all 17
        tiles in place (rows sense_margin_one and sense_margin_zero at every corner). The read-yield
-       sweep (one column, 200 samples at ss and sf) is not built yet and is listed as pending.
+       sweep (``make read-yield``, one column, 200 samples at ss and sf, outside CI) gave no error;
+       see Crossings, drift and read yield.
    * - R2
      - The controller launched its core-side outputs on the rising edge that closes the core's
        latches, inside their hold time at ff, and the external inputs crossed its multiplexer too late
@@ -70,8 +71,10 @@ No limit of the specification was eased for any of them.
        leaves b0 cells failing once the die warms.
      - medium
      - The code is decoded so that each step lengthens the pulse by at least 1.3 times at every corner.
-     - pulse bench (row code_step at every corner). The warm-up crossing (calibrate at 0 C, run at
-       85 C) is run outside CI once the corners close, and is listed as pending.
+     - pulse bench (row code_step at every corner). The warm-up crossing (calibrate at 0 C, write at
+       85 C) is the drift bench, rows drift_margin and drift_write at ss and sf in CI. The crossings of
+       process with supply and temperature were run once outside CI (Crossings, drift and read
+       yield); the macro bench is not run there and is listed.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -92,7 +95,8 @@ Cases from the second review of the plan
      - high
      - The replica must first pass at code 6 or lower at every corner and crossing.
      - pulse bench, which prints the replica's first passing code (rows replica_first_pass at every
-       corner and replica_first_pass_typical at tt). The crossings are listed as pending.
+       corner and replica_first_pass_typical at tt). The pulse bench at the three crossings gave a
+       first pass at code 2 or 3 (Crossings, drift and read yield).
    * - C2
      - A mismatch bench that applies one code found on a nominal replica tests codes that a real die
        would never keep.
@@ -173,7 +177,8 @@ reviewed again by a reviewer who had no part in them.
        both floating inputs while the StrongARM resolved.
      - medium
      - REN falls with DRWL one stage after the timing replica trips, so both bitlines stop before SAE.
-     - core_supply_current; read-yield sweep with both stored values at ss and sf
+     - core_supply_current (listed, not met); read-yield sweep with both stored values at ss and sf
+       (no error in 200 samples at each)
    * - R15
      - The sense margins were taken with abs(), so a swapped reference still showed margin.
      - low
