@@ -23,6 +23,12 @@ so 0.5 ns was kept. With the finished blocks the same 10 cycles took 83 s of ana
 fs and ff, four corners sharing the machine with other runs. Its time limit is 40 minutes, twice the
 projection. No corner came near 25 minutes.
 
+*CI wall time.* With the drawn blocks, the larger offset testbench window and the drift testbench,
+the CI run on a clean clone of this version took 85.5 minutes on 8 cores (607 CPU-minutes), against
+the 30 minutes aimed at. The macro testbench takes about 33 minutes a corner, and the 1000 offset
+runs, the 600 MSB-write samples and the 200 cell samples take most of the rest. The drift testbench
+(8 minutes a corner) was scheduled last and added about 10 minutes of wall time on its own.
+
 *XSPICE and trtol.* With the controller in d_cosim, ngspice lowers trtol from 7 to 1 for the whole
 circuit as soon as any XSPICE device is present. The whole macro bench then had not finished after
 30 minutes. The deck sets ``xtrtol=7``, which keeps the usual truncation-error control, and the whole
@@ -297,8 +303,9 @@ measured on the scratch split, each on the extracted netlist:
 
 The drawn tile was then rerouted (Sense tile supply charge, under Layout), for about 3.3 uA, and the
 input pair doubled for the offset row (Offset on the drawn tile), for about 7 uA more. The scratch
-split with both gave 158.4 uA for the core (sense tiles 60.8 uA), so the macro testbench is expected
-near 162 uA. The specification's 150 uA and our own 115 uA are therefore not met. The first cut's
+split with both gave 158.4 uA for the core (sense tiles 60.8 uA), and the macro testbench gave 164.0 uA
+for the core and 164.7 uA in all at tt, in the CI run of the drawn core (clean clone, this
+version). The specification's 150 uA and our own 115 uA are therefore not met. The first cut's
 StrongARM resizing, REN at the trip and the tile's reroute are the three recorded attempts, and the
 rows stay listed. What is left would take a change of the cell (weak devices with less gate on QB,
 shared write-bitline diffusions between mirrored rows) or of the sense scheme.

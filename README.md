@@ -32,31 +32,47 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), in the
-CI run of `signoff run signoff/sumac.toml` on this version. The Python model is not built yet, so no
-figure here comes from a model. Where a row is held at every corner, the worst corner is given.
+Every figure below comes from one CI run of `make test` on a clean clone of this version (85.5
+minutes on 8 cores). The access and macro testbenches simulate Magic's capacitance extraction of
+the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile;
+every other block is simulated from its schematic, with the extracted wordline and bitline loads
+where the testbench carries them. The Python model is not built yet, so no figure here comes from a
+model. Where a row is held at several corners, the worst is given.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| Checkerboard and inverse, 256 bits, bit errors | 0 | 0 | every corner | macro |
-| Calibration cycles from reset | at most 128 | 16 to 23 | every corner | macro |
-| Calibration fail flag | 0 | 0 | every corner | macro |
-| Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro |
-| Supply current, alternating reads and writes | at most 150 uA | 149 uA, core only | tt | macro |
-| Standby current (stretch row) | at most 5 uA | 25 uA, not met | ff, 1.8 V, 85 C | macro |
-| Read access, CLK to DOUT | at most 8 ns | 2.82 ns (1.21 ns at tt) | ss | access |
-| RBL and DRBL apart at sense enable, stored 1 and 0 | at least 150 mV | 830 mV and 302 mV | fs | access |
-| Sense offset sigma, 200 samples | at most 8 mV | 5.1 mV | ff, 1.4 V | saoffset |
-| MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite |
-| Replica's first passing code | at most 6 | 2 | every corner | pulse |
-| Smallest code step | at least 1.3 | 1.36 | sf | pulse |
-| b0's minimum pulse over the far-end wordline edge | at least 3 | 5.5 | ff | pulse |
-| b7's minimum pulse over b0's | at most 0.6 | 0.68, not met | sf | pulse |
-| WWL to WWLB skew | at most 100 ps | 25 ps | ss | pulse |
-| Calibration logic testbench failures | 0 | 0 | | rtl |
-| Reset test, unknown outputs | 0 | 0 | | rtl |
-| Controller routing violations | 0 | 0 | | flow |
-| Controller setup and hold slack | at least 0 | 0.40 ns and 0.18 ns | ss_n40C_1v40, ff_n40C_1v95 | flow |
+| Row | Limit | Figure | Where | Bench | Blocks |
+|---|---|---|---|---|---|
+| Checkerboard and inverse, 256 bits, bit errors | 0 | 0 | every corner | macro | extracted |
+| Calibration cycles from reset | at most 128 | 22 to 32 | every corner | macro | extracted |
+| Calibration fail flag | 0 | 0 | every corner | macro | extracted |
+| Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro | extracted |
+| Supply current, alternating reads and writes | at most 150 uA | 164.7 uA (core 164.0 uA), not met | tt | macro | extracted |
+| Core supply current (our own) | at most 115 uA | 164.0 uA, not met | tt | macro | extracted |
+| Standby current (stretch row) | at most 5 uA | 24.2 uA, not met | ff, 1.8 V, 85 C | macro | extracted |
+| Read access, CLK to DOUT | at most 8 ns | 3.52 ns (1.59 ns at tt) | ss | access | extracted |
+| RBL and DRBL apart at sense enable, stored 1 and 0 | at least 150 mV | 704 mV and 183 mV | fs | access | extracted |
+| DRBL slope over a stored 1's RBL slope (our own) | 0.45 to 0.55 | 0.36 to 0.54, not met at fs and ss | fs | access | extracted |
+| Sense offset sigma, 200 samples | at most 8 mV | 5.6 mV (mean -10.4 mV) | ff, 1.4 V | saoffset | extracted tile |
+| MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite | schematic |
+| Replica's first passing code | at most 6 | 2 | every corner | pulse | schematic |
+| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.45 | ff | pulse | schematic |
+| Kept margin after warming from 0 to 85 C | at least 1.3 | 1.78 | sf | drift | schematic |
+| Smallest code step | at least 1.3 | 1.36 | sf | pulse | schematic |
+| b0's minimum pulse over the far-end wordline edge | at least 3 | 4.71 | fs | pulse | schematic |
+| b7's minimum pulse over b0's | at most 0.6 | 0.48 | ff | pulse | schematic |
+| WWL to WWLB skew | at most 100 ps | 80 ps | ss | pulse | schematic |
+| Cell read bump | at most 150 mV | 126 mV | ff | cell | schematic |
+| Cell read current, mean less 3 sigma, 200 samples | at least 10 uA | 38.1 uA | ss | cell | schematic |
+| Calibration logic testbench failures | 0 | 0 | | rtl | |
+| Reset test, unknown outputs | 0 | 0 | | rtl | |
+| Controller routing violations | 0 | 0 | | flow | |
+| Controller setup and hold slack | at least 0 | 0.42 ns and 0.18 ns | ss_n40C_1v40, ff_n40C_1v95 | flow | |
+
+Each drawn block passes its own configuration in the same run: DRC in Magic and KLayout, LVS, and
+its testbench on the extraction at five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica,
+399 um2; sumac_sense, 214 um2 a tile). The planted faults (a dummy gate tied low in the sense tile,
+a missing WBL via in the cell's script, a kept code without margin in the controller) are each
+caught. The crossings of process with supply and temperature, the drift of the trimmed pulse and
+the read yield under mismatch are in doc/crossings.rst.
 
 The calibration controller runs in ngspice through d_cosim, which draws no supply current, so the
 supply-current figure covers the core and the transistor inverters that stand for the controller's
@@ -65,30 +81,38 @@ Rows that are not met, and parts that are not built, are listed in signoff/pendi
 
 ## Build and test
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim (ivlng), xschem, Icarus
-Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off tool that judges
-the design against its locked limits. The last line of a `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice with d_cosim (ivlng), xschem, Magic,
+netgen, KLayout, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the
+sign-off tool that judges the design against its locked limits. The last line of a `signoff run` is
+its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make macro        # the whole macro at the typical corner, about 20 minutes
+make macro        # the whole macro at the typical corner, about 35 minutes
 make test         # the project's own tests, then signoff run on every configuration in signoff/
+make read-yield   # one column under mismatch at ss and sf, outside CI
+make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
+make layout-png   # the layout pictures in doc/
 ```
 
-`make` netlists the xschem leaf cells into build/xschem, checks that every typed-out file matches its
-script, and compiles the calibration logic for d_cosim. `make macro CORNER=ss` runs another corner.
+`make` netlists the xschem leaf cells into build/xschem, draws the array, the replica column and the
+sense tile with Magic into build/layout, writes their LVS netlists into build/lvs, checks that every
+typed-out file matches its script, and compiles the calibration logic for d_cosim. `make macro
+CORNER=ss` runs another corner. `make test` runs the three drawn blocks' configurations
+(signoff/sumac_array.toml, sumac_replica.toml, sumac_sense.toml: DRC in Magic and KLayout, LVS and
+the block's own testbench on its extraction at five corners) before the macro's (signoff/sumac.toml).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
-| spice/ | array, replica column and core above the leaves, with their wire loads |
+| spice/ | array, replica column and core above the leaves, with the core's estimated wires between blocks |
+| layout/ | Magic scripts that draw the cell, the array, the replica column and the sense tile |
 | rtl/ | calibration controller |
 | bench/ | ngspice testbenches |
 | flow/ | OpenROAD flow script and constraints for the controller |
 | sumac/ | Python: the macro testbench's program and figures |
-| scripts/ | scripts that type out the regular netlists and schematics |
-| tests/ | tests of the project's own code, and the controller's testbenches |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| scripts/ | scripts that type out the regular netlists, the core's wires and the layout pictures |
+| tests/ | tests of the project's own code, planted faults, and the controller's testbenches |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| doc/ | design review, design notes, crossings, layout pictures |
