@@ -158,8 +158,10 @@ point needed gmin stepping and settled with SAE, DRWL and PREB already high and 
 the StrongARM was enabled before the bench set its inputs and the decision did not change within
 100 mV. A scratch copy of that run with CLK rising from 0 V at 0.1 ns and TRBL falling 0.2 ns later
 gave 21.3 mV with a 200 ps SAE edge. The row is held at 1.4 V only, where the bench started
-correctly at both crossings, so CI is not affected. The bench should still start its timing block
-from a clock edge, as the sense testbench does.
+correctly at both crossings, so CI is not affected. The bench now starts its timing block from a CLK
+edge (CLK rising at 0.1 ns, TRBL falling from 0.4 ns), and a nominal run of it at ff, 1.8 V and 0 C
+(``signoff sim signoff/sumac.toml saoffset --corner ff --samples 0 --at vdd=1.8 --at temp=0``) gave
+21.3 mV with a 199 ps SAE edge.
 
 MSB write, from the msbwrite bench without mismatch, with the schematic write path and the extracted
 wire loads:

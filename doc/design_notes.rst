@@ -158,6 +158,12 @@ outputs carry about 10 fF of wiring each in the drawn tile, so a 100 mV input to
 run of two samples at tt and 1.4 V (``signoff sim signoff/sumac.toml saoffset --corner tt --at
 vdd=1.4 --samples 2``) gave values again.
 
+*Offset bench start.* At ff, 1.8 V and 0 C the offset bench printed nothing, because it held CLK
+high from the start and the timing block's operating point settled with SAE already high. The bench
+now starts from a CLK edge, and the nominal run there gives 21.3 mV (Crossings, drift and read
+yield). At 1.4 V the nominal offsets moved by less than 0.1 mV (12.3 mV at ss, 14.6 mV at ff, before
+the input pair was doubled).
+
 *Slope error hid the access fault.* The access testbench printed an error when DRBL was frozen before
 RBL had fallen 300 mV, so with the planted dummy-gate fault the run at ss gave no value at all, and
 the stored-0 margin row could not go from pass to fail. The slope ratio is now the ratio of the two
