@@ -24,7 +24,7 @@ fs and ff, four corners sharing the machine with other runs. Its time limit is 4
 projection. No corner came near 25 minutes.
 
 *CI wall time.* With the drawn blocks, the larger offset testbench window and the drift testbench,
-the CI run on a clean clone of this version took 85.5 minutes on 8 cores (607 CPU-minutes), against
+the CI run on a clean clone of commit 18d78e3 took 85.5 minutes on 8 cores (607 CPU-minutes), against
 the 30 minutes aimed at. The macro testbench takes about 33 minutes a corner, and the 1000 offset
 runs, the 600 MSB-write samples and the 200 cell samples take most of the rest. The drift testbench
 (8 minutes a corner) was scheduled last and added about 10 minutes of wall time on its own.

@@ -32,8 +32,9 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from one CI run of `make test` on a clean clone of this version (85.5
-minutes on 8 cores). The access and macro testbenches simulate Magic's capacitance extraction of
+Every figure below comes from one CI run of `make test` on a clean clone of commit 18d78e3 (85.5
+minutes on 8 cores). The later commits change no circuit; the pulse and drift testbenches now
+share one write chain, and their reruns at tt and ss gave the same figures. The access and macro testbenches simulate Magic's capacitance extraction of
 the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile;
 every other block is simulated from its schematic, with the extracted wordline and bitline loads
 where the testbench carries them. The Python model is not built yet, so no figure here comes from a
