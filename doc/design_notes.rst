@@ -310,8 +310,8 @@ measured on the scratch split, each on the extracted netlist:
 The drawn tile was then rerouted (Sense tile supply charge, under Layout), for about 3.3 uA, and the
 input pair doubled for the offset row (Offset on the drawn tile), for about 7 uA more. The scratch
 split with both gave 158.4 uA for the core (sense tiles 60.8 uA), and the macro testbench gave 164.0 uA
-for the core and 164.7 uA in all at tt, in the CI run of the drawn core (clean clone, this
-version). The specification's 150 uA and our own 115 uA are therefore not met. The first cut's
+for the core and 164.7 uA in all at tt, in the CI run of the drawn core (clean clone of
+commit 18d78e3). The specification's 150 uA and our own 115 uA are therefore not met. The first cut's
 StrongARM resizing, REN at the trip and the tile's reroute are the three recorded attempts, and the
 rows stay listed. What is left would take a change of the cell (weak devices with less gate on QB,
 shared write-bitline diffusions between mirrored rows) or of the sense scheme.
