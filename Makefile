@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout lvs benches layout-png macro read-yield drift test check clean
+.PHONY: all generated netlists rtl layout lvs benches layout-png macro read-yield drift results datasheet test check clean
 
 all: generated netlists rtl layout lvs benches
 
@@ -94,6 +94,15 @@ read-yield: all
 drift: all
 	signoff sim signoff/sumac.toml drift --corner ss --out $(BUILD)/drift/ss
 	signoff sim signoff/sumac.toml drift --corner sf --out $(BUILD)/drift/sf
+
+# Datasheet: the figures of the last sign-off run into doc/results.csv, then its curves and corner table
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+results:
+	$(PYTHON) scripts/datasheet.py record $(BUILD)/signoff/sumac/spec --commit $(COMMIT) --minutes "$(CI_MINUTES)"
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py plot
 
 check:
 	$(PYTHON) -m unittest discover -s tests -t . -v

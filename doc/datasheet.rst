@@ -1,0 +1,160 @@
+SUMAC datasheet
+===============
+
+SUMAC is a 256-bit SRAM macro in SKY130 for the line buffers of image sensors. It holds 16 words of
+16 bits, two 8-bit pixels a word, in single-ended 7T cells, and runs at 50 MHz from one supply of
+1.4 to 1.8 V over 0 to 85 C. The cells are significance graded: the write gate widens with the bit's
+position in its pixel, so any write that fails under mismatch falls on a low bit. The write pulse is
+trimmed at start-up on a replica column of minimum-width cells, so the macro needs no trim at test.
+
+Unless a figure says otherwise, it comes from the sign-off run named in `Electrical
+characteristics`_, in which the array, the replica column and the 17 sense tiles are simulated from
+Magic's capacitance extraction of their layout and every other block from its schematic with
+estimated wire loads. Curves from the Python model say so.
+
+Block diagram
+-------------
+
+::
+
+          ADDR[3:0] WE CE                    CLK  RST_N
+                 |                             |    |
+        +--------v-----------------------------v----v---------+
+        | sumac_cal: input multiplexer, reset synchroniser,   |
+        | calibration state machine, code register, clock gate|
+        +--------+-----------------------------+--------------+
+                 | A[3:0] WE CE D[16] CODE[2:0]     ^ Q[16]
+                 |        DIN[15:0] ----+           |
+        +--------v----------------------v-----------|---------+
+        | sumac_core                                          |
+        |  input latches, transparent while CLK is low        |
+        |  predecoders, row drivers (WWL, WWLB, RWL)          |
+        |  16 x 16 graded cells     | replica column 16 x 1   |
+        |  17 write drivers, 17 sense tiles (precharge,       |
+        |  dummy read bitline, StrongARM, SR latch)           |
+        |  write-pulse delay line (CODE), read timing         |
+        +--------+--------------------------------------------+
+                 | DOUT[15:0]
+
+The controller sumac_cal is synthesised logic on sky130_fd_sc_hd cells. The core is full-custom.
+
+Ports
+-----
+
+==========  =========  ==========================================================================
+Port        Direction  Function
+==========  =========  ==========================================================================
+CLK         input      clock, 50 MHz; the rising edge starts an access; high phase at least 9 ns
+RST_N       input      low resets the controller asynchronously; its release starts calibration
+CE          input      access enable; no access while low
+WE          input      1 writes DIN, 0 reads
+ADDR[3:0]   input      word address
+DIN[15:0]   input      write data; pixel 0 in bits 7:0, pixel 1 in bits 15:8
+DOUT[15:0]  output     read data, held until the next read
+READY       output     calibration has finished; accesses are accepted from the next cycle
+CAL_FAIL    output     no code passed calibration; CODE is then 7
+CODE[2:0]   output     the write-pulse code kept by calibration
+VDD, VSS    supply     1.4 to 1.8 V
+==========  =========  ==========================================================================
+
+Operation
+---------
+
+*Start-up and calibration.* After RST_N is released the controller writes 0, 1 and 0 into the
+replica cell of row 15, at the far end of the wordlines, at each code from 0 upward, and reads each
+value back one idle cycle after its write. It keeps the first code whose three reads are right plus
+one step, so the kept pulse is at least 1.3 times the replica's shortest passing pulse. Calibration
+takes at most 82 cycles, and 22 to 32 cycles in the sign-off run. READY then rises and the
+controller's clock stops. Accesses before READY are ignored, and the contents of the array are
+undefined until the first write after READY.
+
+*Read.* ADDR, WE and CE are sampled at the rising edge of CLK. The selected row discharges each
+read bitline that holds a 1, a dummy bitline in each column falls at half that rate, and the
+StrongARM of each column compares the two once the replica timing path fires sense enable. DOUT
+changes within the access time below and holds until the next read.
+
+*Write.* DIN is sampled at the rising edge with ADDR, WE and CE. The write bitlines settle first,
+then the selected row's write wordlines open for the calibrated pulse width. A write changes no
+DOUT.
+
+Access timing
+-------------
+
+Setup and hold are for the external inputs against the rising edge of CLK at the controller's ports.
+They are the input delays that the controller's timing closure holds at ss_n40C_1v40 and
+ff_n40C_1v95 with a 5% derate. The access time is from CLK crossing VDD/2 to the last DOUT bit
+crossing VDD/2 on the farthest row and column, from the access testbench on the extraction.
+
+===============================  =====  =====  ====  ===================================
+Parameter                        Min    Max    Unit  Condition
+===============================  =====  =====  ====  ===================================
+CLK period                       20            ns    50 MHz
+CLK high phase                   9             ns
+ADDR, WE, CE, DIN setup          3             ns
+ADDR, WE, CE, DIN hold           0.5           ns
+CLK to DOUT                             3.52   ns    ss, 1.4 V, 0 C (1.59 ns at tt)
+===============================  =====  =====  ====  ===================================
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure at the five sign-off corners: tt (1.8 V, 27 C), ss (1.4 V, 0 C, high
+wire RC), ff (1.8 V, 85 C, low wire RC), sf and fs (1.4 V, 0 C). It is written by
+``scripts/datasheet.py`` from doc/results.csv, the figures of the sign-off run of commit 18d78e3 on a
+clean clone. Supply current is averaged over alternating checkerboard reads and writes at 50 MHz.
+The specification holds it at tt, where it is 164.7 uA against 150 uA and not met. In that run the
+controller ran in d_cosim and drew no current, so the figures cover the core and the inverters that
+stand for the controller's outputs. Standby is taken with the clock stopped.
+
+.. include:: datasheet_corners.rst
+
+The sense offset comes from 200 mismatch samples of the extracted sense tile at 1.4 V at each corner.
+The minimum passing pulses and the pulse per code come from the pulse testbench (schematic cells
+with the extracted wordline and bitline loads) at the far-end replica cell and the far-end WWL's 50%
+points.
+
+Curves
+------
+
+.. figure:: datasheet_pulse.png
+
+   Write pulse at the far end against CODE at the five corners, from the pulse testbench of the same
+   run (schematic).
+
+.. figure:: datasheet_min_pulse.png
+
+   Minimum passing pulse by bit position, from the model's fit of the cell alone at each corner.
+
+.. figure:: datasheet_ber_psnr.png
+
+   Bit error rate by bit position at the kept code, and PSNR of generated 8-bit images against
+   CODE, from the model.
+
+Layout
+------
+
+The array, the replica column and the sense tile are drawn and pass DRC in Magic and KLayout and
+LVS. The other blocks are not drawn yet, so the macro has no full layout or area.
+
+=============  =========================  =========
+Block          Contents                   Area
+=============  =========================  =========
+sumac_array    16 x 16 graded cells       5952 um2
+sumac_replica  16 b0 cells                399 um2
+sumac_sense    one column's sense tile    214 um2
+=============  =========================  =========
+
+.. figure:: layout_sumac_array.png
+
+   sumac_array.
+
+.. figure:: layout_sumac_sense.png
+
+   sumac_sense.
+
+Limitations
+-----------
+
+The supply current misses the specification's 150 uA at tt, and the standby current at ff, 1.8 V and
+85 C misses the stretch goal of 5 uA. The dummy bitline's slope ratio misses its 0.45 to 0.55
+window at ss and fs while the read margins hold. The open items are listed in signoff/pending.
