@@ -316,6 +316,32 @@ StrongARM resizing, REN at the trip and the tile's reroute are the three recorde
 rows stay listed. What is left would take a change of the cell (weak devices with less gate on QB,
 shared write-bitline diffusions between mirrored rows) or of the sense scheme.
 
+*Standby by block.* The macro testbench gave 24.2 uA with the clock stopped at ff, 1.8 V and 85 C in
+the CI run of commit 18d78e3, against the stretch limit of 5 uA. The same scratch split, with the
+clock stopped low after eleven accesses and the current averaged over the last 60 ns of a 340 ns run
+(gear, ff, extracted array, replica column and sense tiles), gave 19.1 uA for the core:
+
+=================  ====
+Block              uA
+=================  ====
+row drivers        10.6
+write drivers      2.8
+array              1.5
+sense tiles        1.2
+input latches      1.1
+timing             0.8
+pulse generator    0.6
+predecoders        0.5
+replica column     0.0
+=================  ====
+
+The row drivers leak 0.66 uA each. With the clock stopped, each driver holds about 22 um of pfet and
+6 um of nfet off, and 16 um of that is the WWL pull-up, sized for the far-end wordline edge and the
+WWL to WWLB skew (80 ps at ss against 100 ps). A high-threshold WWL pull-up would take roughly 6 uA
+off the standby figure, but it slows the very edge that the write edge ratio and the skew rows hold,
+so it needs the pulse testbench at every corner before it can go in. No device change was tried in
+this session, so the stretch row stays listed with its figure.
+
 Calibration logic
 -----------------
 
