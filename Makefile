@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout lvs benches layout-png macro read-yield drift test check clean
+.PHONY: all generated netlists rtl flow layout lvs benches layout-png macro read-yield drift test check clean
 
-all: generated netlists rtl layout lvs benches
+all: generated netlists rtl flow layout lvs benches
 
 # Leaf cells
 # xschem exits 1 without a ~/.xschem folder, and several starting at once can cut a netlist short.
@@ -34,6 +34,22 @@ rtl: $(BUILD)/rtl/sumac_cal_cosim.vvp
 $(BUILD)/rtl/sumac_cal_cosim.vvp: rtl/sumac_cal.sv bench/sumac_cal_cosim.v
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Routed calibration controller from the stock OpenROAD flow
+# The flow gets none of this make's flags or command-line variables (CORNER among them).
+FLOW_WORK := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sumac_cal/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: rtl/sumac_cal.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+		SUMAC_ROOT=$(CURDIR) WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=2 >$(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -n 40 $(FLOW_WORK)/flow.log; rm -f $(FLOW_RESULTS)/6_final.odb; exit 1; }
+	@test -s $(FLOW_RESULTS)/6_final.odb && test -s $(FLOW_RESULTS)/6_final.v && test -s $(FLOW_RESULTS)/6_final.spef \
+		|| { echo "the flow left no routed database, see $(FLOW_WORK)/flow.log"; exit 1; }
 
 # Drawn blocks: each Magic script writes its GDS into the folder that it runs in
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,12 +90,21 @@ $(BUILD)/lvs/sumac_sense.spice: $(BUILD)/xschem/sumac_sense.spice
 # Drivers and bit cells that a block testbench includes around a drawn block, from their schematics
 DRIVERS := $(foreach cell,sumac_timing sumac_rowdriver sumac_cell_b0,$(BUILD)/xschem/$(cell).spice)
 
-benches: $(BUILD)/bench/sense_drivers.spice
+benches: $(BUILD)/bench/sense_drivers.spice $(BUILD)/bench/port_buffers.spice
 
 $(BUILD)/bench/sense_drivers.spice: $(DRIVERS)
 	@mkdir -p $(@D)
 	{ echo "* Built by make from the xschem netlists of the sense testbench's drivers"; \
 	  for cell in $^; do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$cell; done; } >$@
+
+# The controller's port buffers from the kit, for the latch testbench's data edges
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+$(BUILD)/bench/port_buffers.spice: $(HD_SPICE)
+	@mkdir -p $(@D)
+	{ echo "* Built by make from the kit's sky130_fd_sc_hd SPICE: the controller's port buffers"; \
+	  sed -n -e '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/p' -e '/^\.subckt sky130_fd_sc_hd__buf_6 /,/^\.ends/p' $<; } >$@
+	@test $$(grep -c '^\.ends' $@) -eq 2 || { echo "port buffers missing from $<"; exit 1; }
 
 # Main job: the whole macro at one corner
 macro: all

@@ -338,6 +338,50 @@ the pass-through paths at ss and left 0.18 to 0.29 ns of setup slack. Plain buff
 *Slack extraction.* The OpenROAD release here has no ``sta::find_corner``, so the slack script failed.
 It now uses ``worst_slack`` with ``-corner`` for each corner.
 
+*Flow in the build.* The flow bench ran the whole flow from the RTL each time it was called, 2.5 to
+4 minutes a run on this machine. ``make flow`` (part of ``make all``)
+now builds the routed controller into build/flow, and it reruns only when the RTL, flow/config.mk or
+the SDC change. The flow bench only times that database, and fails when it is missing.
+
+*RC corners.* The slack script read the build's 6_final.spef at both Liberty corners, which the flow
+extracts with the platform's nominal rules. It now extracts the routed database twice with the kit's
+OpenRCX rules (the maximum set for ss_n40C_1v40 and the minimum set for ff_n40C_1v95), which gives
+263 fF and 219 fF of wire capacitance in all, against 244 fF at nominal. On the database built from
+the constraints below, the setup slack is 0.208 ns with the RC corners against 0.213 ns with the
+nominal extraction, and the hold slack 0.180 ns against 0.177 ns, so the wires of this small block
+barely move it.
+
+*Input latch timing.* The SDC gave the core-side ports 0.3 ns of setup and hold, as estimates for the
+core's input latches. The latch testbench (bench/latch.sp) bisects the data edge against the closing
+CLK edge of the A0 latch (loaded by its predecoder, driven by buf_2 as routed) and of the WE latch
+(loaded by the timing block, driven by buf_6), both edges of D, with the latch clocks from the
+core's own timing block and all 26 latches on them. Times are taken at the core's CLK pin. A trial
+passes when Q is within 10% of the right rail 1 ns after the edge and again 1.85 ns after it. The figures below come from
+the schematic, with ``signoff sim signoff/sumac.toml latch --corner ss``, ``--corner tt`` and
+``--corner ff``.
+
+======  =========  =========  ==========  ==========  =================
+Corner  A0 setup   WE setup   A0 hold     WE hold     CLK to CLKL
+======  =========  =========  ==========  ==========  =================
+ss      0.404 ns   0.381 ns   -0.142 ns   -0.090 ns   0.191 ns
+tt      0.116 ns   0.109 ns   -0.027 ns   -0.013 ns   0.101 ns
+ff      0.081 ns   0.077 ns   -0.010 ns   0.001 ns    0.090 ns
+======  =========  =========  ==========  ==========  =================
+
+The setup is set by D falling (0.40 ns at ss, against 0.17 ns for D rising), where DB and X rise
+through the input inverter's 0.42 um pfet and the pass gate, and it is more than the estimate. The
+hold is set by D rising and is at most 0.001 ns, so data may change at the CLK pin's edge itself.
+The SDC now sets the core-side ports' output delays to 0.5 ns (-max) and -0.1 ns (-min), 0.1 ns
+beyond the worst figures, and the rows latch_setup and latch_hold hold the latch to them. With
+these constraints the rebuilt controller has 0.208 ns of setup slack on the pass-through path from
+WE (0.413 ns with the old delays) and 0.180 ns of hold slack on the reset synchroniser, with no
+routing violation (``signoff sim signoff/sumac.toml flow --corner tt``).
+
+*Latch testbench time.* With a largest time step of 5 ps each trial of the latch testbench took about
+8 s, and a run at tt stopped at its 10-minute limit after 76 of its 96 trials. A largest step
+of 20 ps brings a trial to about 2 s and moved the A0 latch's rising setup at tt by 1.4 ps (27.3 ps
+against 28.7 ps, scratch runs). A whole run now takes 4.5 to 6 minutes a corner.
+
 Layout
 ------
 

@@ -1,4 +1,4 @@
-# ORFS configuration for sumac_cal (SUMAC_ROOT comes from flow/run.sh)
+# ORFS configuration for sumac_cal (SUMAC_ROOT comes from the Makefile)
 export DESIGN_NAME = sumac_cal
 export DESIGN_NICKNAME = sumac_cal
 export PLATFORM = sky130hd

@@ -24,10 +24,11 @@ set_input_delay -clock clk -min 0.5 $external_inputs
 set_input_delay -clock clk -max 5.0 [get_ports replica_q]
 set_input_delay -clock clk -min 1.0 [get_ports replica_q]
 
-# The core's input latches close on the rising edge. Their setup and hold of 0.3 ns are estimates
-# until the latch is characterised.
-set_output_delay -clock clk -max 0.3 $core_ports
-set_output_delay -clock clk -min -0.3 $core_ports
+# The core's input latches close on the rising edge. The latch testbench (signoff sim
+# signoff/sumac.toml latch, on the schematic) gave a setup of 0.40 ns at ss and a hold of 0.00 ns
+# at ff from the CLK pin, and these delays add 0.1 ns to each.
+set_output_delay -clock clk -max 0.5 $core_ports
+set_output_delay -clock clk -min -0.1 $core_ports
 
 # READY and CAL_FAIL leave the macro
 set_output_delay -clock clk -max 5.0 [get_ports {ready cal_fail}]

@@ -97,8 +97,10 @@ make layout-png   # the layout pictures in doc/
 
 `make` netlists the xschem leaf cells into build/xschem, draws the array, the replica column and the
 sense tile with Magic into build/layout, writes their LVS netlists into build/lvs, checks that every
-typed-out file matches its script, and compiles the calibration logic for d_cosim. `make macro
-CORNER=ss` runs another corner. `make test` runs the three drawn blocks' configurations
+typed-out file matches its script, compiles the calibration logic for d_cosim, and places and routes
+it with the OpenROAD flow into build/flow (about 3 minutes, rerun only when the RTL, flow/config.mk
+or the SDC change). The flow bench times that routed database and does not run the flow again.
+`make macro CORNER=ss` runs another corner. `make test` runs the three drawn blocks' configurations
 (signoff/sumac_array.toml, sumac_replica.toml, sumac_sense.toml: DRC in Magic and KLayout, LVS and
 the block's own testbench on its extraction at five corners) before the macro's (signoff/sumac.toml).
 
