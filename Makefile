@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout lvs benches layout-png macro read-yield drift test check clean
+.PHONY: all generated netlists rtl controller layout lvs benches layout-png macro read-yield drift test check clean
 
 all: generated netlists rtl layout lvs benches
 
@@ -34,6 +34,15 @@ rtl: $(BUILD)/rtl/sumac_cal_cosim.vvp
 $(BUILD)/rtl/sumac_cal_cosim.vvp: rtl/sumac_cal.sv bench/sumac_cal_cosim.v
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Routed controller as the kit's standard-cell transistors, for the macro testbench at tt and ff
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/sumac_cal/base
+CONTROLLER_PORTS := clk rst_n addr we ce replica_q core_addr core_we core_ce core_replica_d code ready cal_fail
+
+controller: $(BUILD)/controller/sumac_cal.spice
+
+$(BUILD)/controller/sumac_cal.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef scripts/controller_spice.py
+	$(PYTHON) scripts/controller_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@ --ports $(CONTROLLER_PORTS)
 
 # Drawn blocks: each Magic script writes its GDS into the folder that it runs in
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -82,7 +91,7 @@ $(BUILD)/bench/sense_drivers.spice: $(DRIVERS)
 	  for cell in $^; do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$cell; done; } >$@
 
 # Main job: the whole macro at one corner
-macro: all
+macro: all controller
 	signoff sim signoff/sumac.toml macro --corner $(CORNER)
 
 # Read yield of one column with its sense tile, under mismatch at ss and sf
@@ -98,7 +107,7 @@ drift: all
 check:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-test: all check
+test: all controller check
 	@echo "Open items, from signoff/pending:"
 	@grep -v '^#' signoff/pending | grep .
 	signoff run signoff/sumac_array.toml

@@ -1,51 +1,14 @@
 SUMAC macro: calibration, checkerboard, alternating reads and writes, standby
 
-.param vdd=1.8 rsource=200
+* The supply comes from the corner's own vdd.
+.param rsource=200
 .options klu method=trap
 .include ../spice/sumac_core.spice
 .include macro_stimulus.spice
 
-* supplies: core, and the controller's output stage
+* supplies: core and controller
 Vdd vdd 0 {vdd}
 Vdd_ctrl vdd_ctrl 0 {vdd}
-
-* pins of the controller; DIN goes straight to the core's input latches
-Cpin_clk clk 0 2f
-Cpin_rst_n rst_n 0 2f
-Cpin_addr0 addr0 0 2f
-Cpin_addr1 addr1 0 2f
-Cpin_addr2 addr2 0 2f
-Cpin_addr3 addr3 0 2f
-Cpin_we we 0 2f
-Cpin_ce ce 0 2f
-
-* calibration controller in d_cosim
-* Each d_cosim node list runs from the vector's top bit down to bit 0. Its own delay defaults to 1 ns.
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sumac_cal_cosim.vvp"] delay=0.1n
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
-.model to_volts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
-Ain [clk rst_n addr0 addr1 addr2 addr3 we ce q16] [clk_d rst_n_d addr0_d addr1_d addr2_d addr3_d we_d ce_d q16_d] to_logic
-Acal [q16_d ce_d we_d addr3_d addr2_d addr1_d addr0_d rst_n_d clk_d]
-+ [cal_fail_d ready_d code2_d code1_d code0_d crd_d cce_d cwe_d ca3_d ca2_d ca1_d ca0_d]
-+ calibration
-Aout [ca0_d ca1_d ca2_d ca3_d cwe_d cce_d crd_d code0_d code1_d code2_d ready_d cal_fail_d]
-+ [ca0_v ca1_v ca2_v ca3_v cwe_v cce_v crd_v code0_v code1_v code2_v ready_v cal_fail_v] to_volts
-
-* controller output stage, on its own supply
-Xdrive_crd crd_v crd vdd_ctrl 0 bench_buffer
-Xdrive_ca0 ca0_v ca0 vdd_ctrl 0 bench_buffer
-Xdrive_ca1 ca1_v ca1 vdd_ctrl 0 bench_buffer
-Xdrive_ca2 ca2_v ca2 vdd_ctrl 0 bench_buffer
-Xdrive_ca3 ca3_v ca3 vdd_ctrl 0 bench_buffer
-Xdrive_cwe cwe_v cwe vdd_ctrl 0 bench_buffer
-Xdrive_cce cce_v cce vdd_ctrl 0 bench_buffer
-Xdrive_code0 code0_v code0 vdd_ctrl 0 bench_buffer
-Xdrive_code1 code1_v code1 vdd_ctrl 0 bench_buffer
-Xdrive_code2 code2_v code2 vdd_ctrl 0 bench_buffer
-Xdrive_ready ready_v ready vdd_ctrl 0 bench_buffer
-Cready ready 0 5f
-Xdrive_cal_fail cal_fail_v cal_fail vdd_ctrl 0 bench_buffer
-Ccal_fail cal_fail 0 5f
 
 * macro core
 Xcore clk ca0 ca1 ca2 ca3 cwe cce din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 crd code0 code1 code2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd 0 sumac_core
@@ -68,13 +31,8 @@ Cq13 q13 0 20f
 Cq14 q14 0 20f
 Cq15 q15 0 20f
 Cq16 q16 0 20f
-
-.subckt bench_buffer in out vdd vss
-Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends bench_buffer
+Cready ready 0 5f
+Ccal_fail cal_fail 0 5f
 
 .csparam vdd={vdd}
 .csparam t_release={t_release}

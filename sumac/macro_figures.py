@@ -1,7 +1,5 @@
 """Bit errors of the macro testbench, from the read data that the deck writes."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy
@@ -75,18 +73,3 @@ def bit_errors(table, supply):
         errors += sum(bit != (access.data >> index) & 1 for index, bit in enumerate(word))
     return errors
 
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        supply = float(os.environ["SIGNOFF_VDD"])
-        table = read_table(folder / TABLE)
-        errors = bit_errors(table, supply)
-    except (BadTable, OSError, KeyError, ValueError) as error:
-        sys.exit(f"macro figures: {error}")
-    print(f"bit_errors = {errors}")
-    print(f"bits_read = {len(macro_program.reads()) * macro_program.BITS}")
-
-
-if __name__ == "__main__":
-    main()
