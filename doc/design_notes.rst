@@ -29,6 +29,13 @@ the 30 minutes aimed at. The macro testbench takes about 33 minutes a corner, an
 runs, the 600 MSB-write samples and the 200 cell samples take most of the rest. The drift testbench
 (8 minutes a corner) was scheduled last and added about 10 minutes of wall time on its own.
 
+*Routed controller.* With the routed controller in place of d_cosim, the macro testbench took 48.4
+CPU-minutes at tt and 44.9 at ff (ngspice on one thread, on a machine shared with other runs), against
+about 33 minutes a corner with d_cosim. The bench's time limit is now 120 minutes. Only tt and ff
+carry the routed controller, where the supply current and the controller-to-core timing are judged,
+and ss, sf and fs keep d_cosim, as review R10 allows. Both routed corners are past the 25 minutes
+after which the bench is to be reviewed again.
+
 *XSPICE and trtol.* With the controller in d_cosim, ngspice lowers trtol from 7 to 1 for the whole
 circuit as soon as any XSPICE device is present. The whole macro bench then had not finished after
 30 minutes. The deck sets ``xtrtol=7``, which keeps the usual truncation-error control, and the whole
@@ -316,6 +323,46 @@ StrongARM resizing, REN at the trip and the tile's reroute are the three recorde
 rows stay listed. What is left would take a change of the cell (weak devices with less gate on QB,
 shared write-bitline diffusions between mirrored rows) or of the sense scheme.
 
+*With the routed controller.* The macro testbench now carries the routed controller as the kit's
+standard-cell transistors at tt and ff, on a supply of its own, in place of d_cosim and its stand-in
+output stage. Its netlist is typed out from the flow's final netlist by scripts/controller_spice.py,
+with each net's routed wire capacitance from the SPEF lumped to ground (102 cells, 1,257 transistors,
+244 fF of wire). One run of ``signoff sim signoff/sumac.toml macro --corner tt`` on the tree of commit
+6a4c255 (extracted array, replica column and sense tiles, every other block of the core from its
+schematic) gave the figures below, and the same run at ff the second column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - controller_idd_ua, alternating reads and writes
+     - 3.55
+     - 3.93
+   * - core_idd_ua
+     - 164.0
+     - 192.3
+   * - idd_ua
+     - 167.5
+     - 196.3
+   * - standby_ua (clock stopped)
+     - 0.22
+     - 23.6
+   * - bit_errors (512 bits read)
+     - 0
+     - 0
+   * - calibration_cycles, kept code
+     - 32, code 3
+     - 32, code 3
+
+The controller is well within its own 15 uA, because its clock is gated once READY is high and only
+ADDR, WE and CE pass through it while the core reads and writes. The core's figure is the same as in
+the CI run with d_cosim, so the sum rises from 164.7 to 167.5 uA at tt, where the stand-in output
+stage's 0.7 uA gives way to the controller's 3.55 uA. The supply-current rows of the specification
+and of the core stay unmet for the reasons above. The kit's standard-cell netlists give no junction
+areas, so the controller's drains and sources carry no junction capacitance in these runs.
+
 Calibration logic
 -----------------
 
@@ -337,6 +384,15 @@ the pass-through paths at ss and left 0.18 to 0.29 ns of setup slack. Plain buff
 
 *Slack extraction.* The OpenROAD release here has no ``sta::find_corner``, so the slack script failed.
 It now uses ``worst_slack`` with ``-corner`` for each corner.
+
+*Open outputs in the routed netlist.* The first typing-out of the routed controller stopped at the
+clock tree's dummy load (a clkinv_1 whose output has no net) and at the tie cell's unused LO output.
+Output pins of the kit's cells that are left open now get a node of their own, and an open input
+still stops the script.
+
+*Port order of the routed netlist.* OpenROAD writes the routed module's ports in alphabetical order,
+not in the order of the RTL. The script takes the port order from the Makefile, which gives the RTL's,
+so the controller's subcircuit keeps one interface whatever the flow writes.
 
 Layout
 ------

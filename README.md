@@ -33,7 +33,8 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 ## Results
 
 Every figure below comes from one CI run of `make test` on a clean clone of commit 18d78e3 (85.5
-minutes on 8 cores). The later commits change no circuit; the pulse and drift testbenches now
+minutes on 8 cores), except the supply-current rows, which come from the runs with the routed
+controller described below the table. The later commits change no circuit; the pulse and drift testbenches now
 share one write chain, and their reruns at tt and ss gave the same figures. The access and macro testbenches simulate Magic's capacitance extraction of
 the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile;
 every other block is simulated from its schematic, with the extracted wordline and bitline loads
@@ -46,9 +47,10 @@ model. Where a row is held at several corners, the worst is given.
 | Calibration cycles from reset | at most 128 | 22 to 32 | every corner | macro | extracted |
 | Calibration fail flag | 0 | 0 | every corner | macro | extracted |
 | Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro | extracted |
-| Supply current, alternating reads and writes | at most 150 uA | 164.7 uA (core 164.0 uA), not met | tt | macro | extracted |
-| Core supply current (our own) | at most 115 uA | 164.0 uA, not met | tt | macro | extracted |
-| Standby current (stretch row) | at most 5 uA | 24.2 uA, not met | ff, 1.8 V, 85 C | macro | extracted |
+| Supply current, alternating reads and writes | at most 150 uA | 167.5 uA (core 164.0 uA), not met | tt | macro | extracted, routed controller |
+| Core supply current (our own) | at most 115 uA | 164.0 uA, not met | tt | macro | extracted, routed controller |
+| Controller supply current (our own) | at most 15 uA | 3.55 uA | tt | macro | routed controller |
+| Standby current (stretch row) | at most 5 uA | 23.6 uA, not met | ff, 1.8 V, 85 C | macro | extracted, routed controller |
 | Read access, CLK to DOUT | at most 8 ns | 3.52 ns (1.59 ns at tt) | ss | access | extracted |
 | RBL and DRBL apart at sense enable, stored 1 and 0 | at least 150 mV | 704 mV and 183 mV | fs | access | extracted |
 | DRBL slope over a stored 1's RBL slope (our own) | 0.45 to 0.55 | 0.36 to 0.54, not met at fs and ss | fs | access | extracted |
@@ -75,9 +77,12 @@ a missing WBL via in the cell's script, a kept code without margin in the contro
 caught. The crossings of process with supply and temperature, the drift of the trimmed pulse and
 the read yield under mismatch are in doc/crossings.rst.
 
-The calibration controller runs in ngspice through d_cosim, which draws no supply current, so the
-supply-current figure covers the core and the transistor inverters that stand for the controller's
-outputs. The routed controller as standard-cell transistors is not in the macro testbench yet.
+The macro testbench carries the routed controller as the kit's standard-cell transistors at tt and
+ff, typed out from the flow's final netlist with its routed wire capacitance, and keeps the controller
+in d_cosim at ss, sf and fs. The supply-current, controller and standby rows above come from runs of
+`signoff sim signoff/sumac.toml macro` at tt and ff on commit 6a4c255, which gave no bit errors and
+32 calibration cycles at both corners. The kit's cell netlists give no junction areas, so the
+controller's figure leaves out its junction charge.
 Rows that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
 ## Build and test
@@ -88,7 +93,7 @@ sign-off tool that judges the design against its locked limits. The last line of
 its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make macro        # the whole macro at the typical corner, about 35 minutes
+make macro        # the whole macro at the typical corner with the routed controller, about 50 minutes
 make test         # the project's own tests, then signoff run on every configuration in signoff/
 make read-yield   # one column under mismatch at ss and sf, outside CI
 make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
@@ -97,7 +102,8 @@ make layout-png   # the layout pictures in doc/
 
 `make` netlists the xschem leaf cells into build/xschem, draws the array, the replica column and the
 sense tile with Magic into build/layout, writes their LVS netlists into build/lvs, checks that every
-typed-out file matches its script, and compiles the calibration logic for d_cosim. `make macro
+typed-out file matches its script, and compiles the calibration logic for d_cosim. `make controller` types the routed controller out as
+SPICE from the flow's results (build/flow), for the macro testbench at tt and ff. `make macro
 CORNER=ss` runs another corner. `make test` runs the three drawn blocks' configurations
 (signoff/sumac_array.toml, sumac_replica.toml, sumac_sense.toml: DRC in Magic and KLayout, LVS and
 the block's own testbench on its extraction at five corners) before the macro's (signoff/sumac.toml).
@@ -112,8 +118,8 @@ the block's own testbench on its extraction at five corners) before the macro's 
 | rtl/ | calibration controller |
 | bench/ | ngspice testbenches |
 | flow/ | OpenROAD flow script and constraints for the controller |
-| sumac/ | Python: the macro testbench's program and figures |
-| scripts/ | scripts that type out the regular netlists, the core's wires and the layout pictures |
+| sumac/ | Python: the macro testbench's program, deck and figures |
+| scripts/ | scripts that type out the regular netlists, the core's wires, the routed controller and the layout pictures |
 | tests/ | tests of the project's own code, planted faults, and the controller's testbenches |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | doc/ | design review, design notes, crossings, layout pictures |
