@@ -10,6 +10,9 @@ SUMAC macro: calibration, checkerboard, alternating reads and writes, standby
 Vdd vdd 0 {vdd}
 Vdd_ctrl vdd_ctrl 0 {vdd}
 
+* The controller on vdd_ctrl is added by python3 -m sumac.macro_bench for the corner: the routed
+* controller (macro_routed.spice) at tt and ff, d_cosim (macro_cosim.spice) at the others.
+
 * macro core
 Xcore clk ca0 ca1 ca2 ca3 cwe cce din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 crd code0 code1 code2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd 0 sumac_core
 

@@ -89,7 +89,7 @@ def _bits(declaration):
 
 
 def read_verilog(path):
-    """(module name, port bits in order, {port bit: direction}, [(cell, instance, {pin: net})])."""
+    """(module name, port bits in order, [(cell, instance, {pin: net})])."""
     text = Path(path).read_text()
     statements = list(_statements(text))
     header = next((s for s in statements if s.startswith("module ")), None)
@@ -100,13 +100,11 @@ def read_verilog(path):
         raise BadInput(f"{path}: module header not understood")
     module, port_names = match[1], [plain_name(name.strip()) for name in match[2].split(",") if name.strip()]
 
-    directions, widths, instances, aliases = {}, {}, [], []
+    widths, instances, aliases = {}, [], []
     for statement in statements:
         keyword = statement.split(None, 1)[0]
         if keyword in ("input", "output", "inout"):
             bits = _bits(statement)
-            for bit in bits:
-                directions[bit] = keyword
             for name in {re.sub(r"\[\d+\]$", "", bit) for bit in bits}:
                 widths[name] = [bit for bit in bits if re.sub(r"\[\d+\]$", "", bit) == name]
         elif keyword in ("wire", "module", "endmodule"):
@@ -132,7 +130,7 @@ def read_verilog(path):
         raise BadInput(f"{path}: ports without a direction: {', '.join(missing)}")
     if aliases:
         raise BadInput(f"{path}: assign statements are not typed out: {aliases[0][0]} = {aliases[0][1]}")
-    return module, ports, directions, instances
+    return module, ports, instances
 
 
 # SPEF
@@ -205,7 +203,7 @@ def port_order(ports, names):
 
 def subcircuit(verilog, spef, kit_folder, source_names=(), order=()):
     """The controller as one .subckt with its ports, then VPWR and VGND, and the kit cells that it uses."""
-    module, ports, directions, instances = read_verilog(verilog)
+    module, ports, instances = read_verilog(verilog)
     ports = port_order(ports, order)
     loads = read_spef(spef)
     kit = read_kit_cells(kit_folder)

@@ -28,12 +28,12 @@ class MacroDeck(unittest.TestCase):
             text = self.deck(corner)
             self.assertIn("build/controller/sumac_cal.spice\"\n", text)
             self.assertIn(" vdd_ctrl 0 sumac_cal\n", text)
-            self.assertNotIn("d_cosim", text)
+            self.assertNotIn(".model calibration d_cosim", text)
 
     def test_cosim_elsewhere(self):
         for corner in ("ss", "sf", "fs"):
             text = self.deck(corner)
-            self.assertIn("d_cosim", text)
+            self.assertIn(".model calibration d_cosim", text)
             self.assertNotIn("Xcontroller", text)
 
     def test_given_cells_not_defined_twice(self):
