@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl flow layout lvs benches layout-png macro read-yield drift results datasheet test check clean
+.PHONY: all generated netlists rtl flow controller layout lvs benches layout-png macro read-yield drift results datasheet test check clean
 
-all: generated netlists rtl flow layout lvs benches
+all: generated netlists rtl flow controller layout lvs benches
 
 # Leaf cells
 # xschem exits 1 without a ~/.xschem folder, and several starting at once can cut a netlist short.
@@ -50,6 +50,14 @@ $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.sp
 		|| { tail -n 40 $(FLOW_WORK)/flow.log; rm -f $(FLOW_RESULTS)/6_final.odb; exit 1; }
 	@test -s $(FLOW_RESULTS)/6_final.odb && test -s $(FLOW_RESULTS)/6_final.v && test -s $(FLOW_RESULTS)/6_final.spef \
 		|| { echo "the flow left no routed database, see $(FLOW_WORK)/flow.log"; exit 1; }
+
+# Routed controller as the kit's standard-cell transistors, for the macro testbench at tt and ff
+CONTROLLER_PORTS := clk rst_n addr we ce replica_q core_addr core_we core_ce core_replica_d code ready cal_fail
+
+controller: $(BUILD)/controller/sumac_cal.spice
+
+$(BUILD)/controller/sumac_cal.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef scripts/controller_spice.py
+	$(PYTHON) scripts/controller_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $@ --ports $(CONTROLLER_PORTS)
 
 # Drawn blocks: each Magic script writes its GDS into the folder that it runs in
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
