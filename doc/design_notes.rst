@@ -433,7 +433,7 @@ passes when Q is within 10% of the right rail 1 ns after the edge and again 1.85
 the schematic, with ``signoff sim signoff/sumac.toml latch --corner ss``, ``--corner tt`` and
 ``--corner ff``.
 
-======  =========  =========  ==========  ==========  ==========
+======  =========  =========  ==========  ==========  =================
 Corner  A0 setup   WE setup   A0 hold     WE hold     CLK to CLKL
 ======  =========  =========  ==========  ==========  =================
 ss      0.404 ns   0.381 ns   -0.142 ns   -0.090 ns   0.191 ns
@@ -454,7 +454,7 @@ routing violation (``signoff sim signoff/sumac.toml flow --corner tt``).
 8 s, and a run at tt stopped at its 10-minute limit after 76 of its 96 trials. A largest step
 of 20 ps brings a trial to about 2 s and moved the A0 latch's rising setup at tt by 1.4 ps (27.3 ps
 against 28.7 ps, scratch runs). A whole run now takes 4.5 to 6 minutes a corner.
-=======
+
 *Open outputs in the routed netlist.* The first typing-out of the routed controller stopped at the
 clock tree's dummy load (a clkinv_1 whose output has no net) and at the tie cell's unused LO output.
 Output pins of the kit's cells that are left open now get a node of their own, and an open input
