@@ -360,8 +360,14 @@ The controller is well within its own 15 uA, because its clock is gated once REA
 ADDR, WE and CE pass through it while the core reads and writes. The core's figure is the same as in
 the CI run with d_cosim, so the sum rises from 164.7 to 167.5 uA at tt, where the stand-in output
 stage's 0.7 uA gives way to the controller's 3.55 uA. The supply-current rows of the specification
-and of the core stay unmet for the reasons above. The kit's standard-cell netlists give no junction
-areas, so the controller's drains and sources carry no junction capacitance in these runs.
+and of the core stay unmet for the reasons above.
+
+The kit's standard-cell netlists give no junction areas, so the controller's drains and sources carry
+no junction capacitance in these runs. A scratch copy of the tt deck (ngspice run by hand, not through
+signoff) gave every device of the kit's cells a diffusion as wide as the device and 0.29 um long on
+each side, which overstates the inner nodes of stacks, where the diffusion is shared. It gave 4.25 uA
+for the controller, 163.9 uA for the core and no bit errors, so the junctions add about a fifth to the
+controller's current and the controller stays well within its 15 uA.
 
 Calibration logic
 -----------------
