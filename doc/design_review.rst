@@ -32,9 +32,11 @@ No limit of the specification was eased for any of them.
        for a 1 ns setup.
      - high
      - Core-side outputs launch from falling-edge flops, and the external setup is 3 ns.
-     - Controller testbench (falling-edge launch). The flow's setup and hold rows with output delays,
-       and the macro run at ff with the routed controller's arrival times, come with the flow and are
-       listed as pending.
+     - Controller testbench (falling-edge launch). The flow's setup and hold rows, with the core-side
+       output delays taken from the latch testbench at ss and ff (rows latch_setup and latch_hold).
+       The macro testbench at ff carries the routed controller as standard-cell transistors, so the
+       controller-to-core timing there is simulated directly (0 bit errors, code 3, in a run of the
+       macro testbench at ff; the macro rows at ff in CI).
    * - R3
      - The macro bench's CPU budget was 2 to 5 times too small for about 3,200 BSIM4 devices over 130
        cycles.
@@ -54,10 +56,11 @@ No limit of the specification was eased for any of them.
      - d_cosim draws no supply current, so the supply-current row leaves out the controller's clock
        power (20 to 45 uA at tt).
      - medium
-     - The controller's clock is stopped by a clock gate after calibration. The macro bench is to carry
-       the routed controller as standard-cell transistors.
-     - Until then the supply-current figure covers the core alone, which the README states, and the
-       gate-level controller is listed as pending.
+     - The controller's clock is stopped by a clock gate after calibration. The macro bench carries the
+       routed controller as standard-cell transistors at tt and ff.
+     - The macro testbench at tt carries the routed controller on its own supply; row
+       controller_supply_current (at most 15 uA at tt, 3.55 uA in a run of the macro testbench at tt)
+       and supply_current with the controller in.
    * - R6
      - A minimum transmission gate writes in 30 to 45 ps at tt, shorter than the far-end wordline edge,
        so the trim would work on runt pulses.
@@ -150,7 +153,10 @@ reviewed again by a reviewer who had no part in them.
      - high
      - Function rows stay on d_cosim, the flow bench times the database that the build made, and CI's
        wall time is recorded with every change that moves it.
-     - CI wall time in the design notes. The flow bench and the routed controller come later.
+     - CI wall time in the design notes. The flow runs once in the build and its bench times that
+       database. The routed controller runs at tt and ff only, and ss, sf and fs keep d_cosim. A
+       routed corner takes about 45 to 48 CPU-minutes, past the 25 minutes at which the bench is to
+       be reviewed again, and CI stays well over 30 minutes; both are listed as pending.
    * - R11
      - At ss and fs a read in the cycle after a marginal test write finished the write, so the
        controller kept code 2 with only 1.19 times b0's minimum pulse.
