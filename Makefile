@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all generated netlists rtl layout lvs benches layout-png macro read-yield drift test check clean
+.PHONY: all generated netlists rtl layout lvs benches layout-png macro model model-sweep read-yield drift test check clean
 
 all: generated netlists rtl layout lvs benches
 
@@ -84,6 +84,19 @@ $(BUILD)/bench/sense_drivers.spice: $(DRIVERS)
 # Main job: the whole macro at one corner
 macro: all
 	signoff sim signoff/sumac.toml macro --corner $(CORNER)
+
+# Python model fitted at one corner, and its datasheet curves from a run at each corner
+model: all
+	signoff sim bench/model.toml model --corner $(CORNER) -j 1 --out $(BUILD)/model/$(CORNER)
+	cat $(BUILD)/model/$(CORNER)/spec/model/$(CORNER)/model_figures.txt
+
+MODEL_CORNERS := tt ss ff sf fs
+
+model-sweep: all
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim bench/model.toml model --corner $$corner -j 1 --out $(BUILD)/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m sumac.model_sweep $(BUILD)/model doc/model_sweep.csv
 
 # Read yield of one column with its sense tile, under mismatch at ss and sf
 read-yield: all
