@@ -690,3 +690,39 @@ the limit. A faster SAE edge (the sense-enable driver doubled, 155 against 272 p
 left the sigma where it was (9.9 against 9.8 mV), so the edge is not the cause. With the larger pair the access
 testbench gives 3.52 ns, 793 mV and 216 mV at ss and 1.59 ns, 914 mV and 273 mV at tt (read access,
 stored-1 and stored-0 margins). The larger gates cost supply current, as the next section says.
+
+Python model
+------------
+
+The model and its testbench are described in the Python model section of the documentation. These
+are the failures met while building them. Every figure here comes from the model testbench
+(``signoff sim signoff/sumac.toml model``) on the schematic write path and cells, with the
+extracted sense tile.
+
+*Run time of many instances.* The first cell fit put all 64 mismatched cells of one temperature in
+one netlist and bisected them together, which took 222 s of CPU for one temperature in a scratch
+run. Each cell switches at its own time, so the number of time steps grows with the cells as well
+as the cost of each step: nine bisection steps at one supply took 36 s for 64 cells in one deck and
+1.2 s for four. The fit now runs one
+deck a bit position (four samples, both supplies), which with the other decks brings a whole corner
+to about 260 s of CPU (1305 s for the five corners of ``make model-sweep``, at most two ngspice
+processes at once).
+
+*Operating point at ss.* The first run at ss, 1.4 V and 0 C passed its 10-minute limit. The write
+chain's operating point needed about 4000 iterations of gmin stepping before every transient, which
+made each bisection step of the reference about four times longer than at tt. With
+``gminsteps=0`` ngspice goes from the direct attempt to source stepping, which converges in about 200
+iterations; one transient of the chain took 8.6 s of analysis against 36 s. Every deck of the model
+sets it.
+
+*Noise at a balanced latch.* Input-referred noise from .noise at the StrongARM's balanced operating
+point with SAE high came out at 17 to 116 mV, because at DC both X nodes sit within 20 mV of ground
+and the input pair is in triode with almost no gain. The noise is now taken with SAE part-way up
+(the highest of 0.6 to 0.35 VDD at which the reset devices still hold both outputs above 80% of
+VDD), where the pair is saturated, and gives 2.0 to 5.4 mV at tt.
+
+*Interpolation in supply.* With times interpolated linearly between 1.4 and 1.8 V, the model's b0
+pulse at ss was 14.7% above the write chain at 1.6 V and 42 C (0.650 against 0.566 ns) and 12.4%
+at 1.7 V and 20 C, close to the 15% of the specification, while it was within 3.6% at the corners
+themselves. Interpolating the reciprocal of each time, a rate, gives 7.2% and 6.0% (0.607 and
+0.546 ns), from the same fit.

@@ -8,6 +8,14 @@ module sumac_cal_tb;
   localparam int NEVER = 8;
   localparam int MAX_CYCLES = 128;
 
+  // Replica's first passing code at each corner's own supply and temperature, from the model's
+  // recorded sweep (doc/model_sweep.csv, written by make model-sweep)
+  localparam int MODEL_TT = 3;
+  localparam int MODEL_SS = 2;
+  localparam int MODEL_FF = 3;
+  localparam int MODEL_SF = 2;
+  localparam int MODEL_FS = 2;
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [3:0]  addr = 4'd0;
@@ -195,6 +203,12 @@ module sumac_cal_tb;
     check_trace(codes_tried);
   endtask
 
+  // A calibration with the replica's first passing code that the model gives at one corner
+  task automatic model_corner(input string corner, input int first_pass);
+    new_case({"model at ", corner});
+    calibrate(first_pass, 0, 1'b0, 1'b1);
+  endtask
+
   int   cycles;
   int   edges_during;
   logic [2:0] kept_code;
@@ -223,6 +237,13 @@ module sumac_cal_tb;
       new_case($sformatf("marginal write below threshold %0d", t));
       calibrate(t, 0, 1'b0, 1'b1, 1);
     end
+
+    // The model's first passing code at each corner
+    model_corner("tt", MODEL_TT);
+    model_corner("ss", MODEL_SS);
+    model_corner("ff", MODEL_FF);
+    model_corner("sf", MODEL_SF);
+    model_corner("fs", MODEL_FS);
 
     // Pass-through after READY
     new_case("pass-through");

@@ -37,8 +37,8 @@ minutes on 8 cores). The later commits change no circuit; the pulse and drift te
 share one write chain, and their reruns at tt and ss gave the same figures. The access and macro testbenches simulate Magic's capacitance extraction of
 the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile;
 every other block is simulated from its schematic, with the extracted wordline and bitline loads
-where the testbench carries them. The Python model is not built yet, so no figure here comes from a
-model. Where a row is held at several corners, the worst is given.
+where the testbench carries them. No figure in this table comes from the Python model, whose own
+figures follow it. Where a row is held at several corners, the worst is given.
 
 | Row | Limit | Figure | Where | Bench | Blocks |
 |---|---|---|---|---|---|
@@ -68,6 +68,18 @@ model. Where a row is held at several corners, the worst is given.
 | Controller routing violations | 0 | 0 | | flow | |
 | Controller setup and hold slack | at least 0 | 0.42 ns and 0.18 ns | ss_n40C_1v40, ff_n40C_1v95 | flow | |
 
+The Python model's figures come from `make model-sweep` at commit 495fec2, one run of the model
+testbench at each corner's own supply and temperature, and from the runs at 1.6 V and 42 C and at
+1.7 V and 20 C named in the Python model section of the documentation. They were not part of the CI
+run above.
+
+| Row | Limit | Figure | Where | Bench | Blocks |
+|---|---|---|---|---|---|
+| Model's minimum passing pulse against the write chain | at most 15% | 7.7% (1.2% at ff) | fs | model | model and schematic |
+| The same inside the ranges (our own) | at most 15% | INSIDE | INSIDE_WHERE | model | model and schematic |
+| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 301.6 dB | ss, 1.4 V, 0 C | model | model |
+| Model's replica first passing and kept code | | 2 and 3 (ss, sf, fs), 3 and 4 (tt, ff) | every corner | model | model |
+
 Each drawn block passes its own configuration in the same run: DRC in Magic and KLayout, LVS, and
 its testbench on the extraction at five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica,
 399 um2; sumac_sense, 214 um2 a tile). The planted faults (a dummy gate tied low in the sense tile,
@@ -92,6 +104,8 @@ make macro        # the whole macro at the typical corner, about 35 minutes
 make test         # the project's own tests, then signoff run on every configuration in signoff/
 make read-yield   # one column under mismatch at ss and sf, outside CI
 make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
+make model        # the Python model fitted at one corner (CORNER=tt), about 4.5 CPU-minutes
+make model-sweep  # the model at all five corners, and its curves in doc/model_sweep.csv
 make layout-png   # the layout pictures in doc/
 ```
 
@@ -112,8 +126,8 @@ the block's own testbench on its extraction at five corners) before the macro's 
 | rtl/ | calibration controller |
 | bench/ | ngspice testbenches |
 | flow/ | OpenROAD flow script and constraints for the controller |
-| sumac/ | Python: the macro testbench's program and figures |
+| sumac/ | Python: the macro testbench's program and figures, the model and its testbench |
 | scripts/ | scripts that type out the regular netlists, the core's wires and the layout pictures |
 | tests/ | tests of the project's own code, planted faults, and the controller's testbenches |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | design review, design notes, crossings, layout pictures |
+| doc/ | design review, design notes, crossings, the model, the model's curves, layout pictures |
