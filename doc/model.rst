@@ -26,7 +26,7 @@ interpolated in supply and temperature. Times (mu_b, p_k, the wordline edge and 
 interpolated through their reciprocals, because a write or delay time goes roughly as one over the
 drive current, which is far closer to linear in the supply than the time is. At ss, b0 needs 843 ps
 at 1.4 V and 475 ps at 1.8 V (0 C); a straight line in time puts b0 14.7% slower than the write
-chain at 1.6 V and 42 C, the reciprocal 7.8%. Spreads and the read figures are interpolated as
+chain at 1.6 V and 42 C, the reciprocal 7.2%. Spreads and the read figures are interpolated as
 they are.
 
 The cell and the row driver
@@ -38,7 +38,8 @@ bitline, and the controller's sequence (long write, test pulse, idle cycle, read
 samples of each bit position are bisected together at a 60 ps edge (10 to 90%), and the nominal
 cell of each bit position at 60 and 140 ps gives the change with the edge. The row driver, loaded
 as in the core, gives the far-end WWL edge, and the model takes mu_b at that edge by linear
-interpolation between the two fitted edges. This composition predicts the minimum passing pulse of
+interpolation between the two fitted edges. At ss and sf, 1.4 V and 0 C, the far-end edge (152 to
+163 ps) lies past the second edge, so there the line is extended. This composition predicts the minimum passing pulse of
 the far-end b0 replica, which is the figure compared with the transistors.
 
 WWLB's own edge and its skew to WWL are not in the model. A row driver whose WWLB is late shows up as
@@ -106,8 +107,9 @@ Results
 The figures below come from the model, except the write chain's column, which is a transistor
 figure (schematic write path and cells, extracted sense tile). Each line is one run of the model
 testbench: ``make model-sweep`` at commit 495fec2 for the five corners (``signoff sim
-bench/model.toml model --corner C``), and ``signoff sim signoff/sumac.toml model --corner C --at
-vdd=V --at temp=T`` for the points inside the ranges.
+bench/model.toml model --corner C``), ``signoff sim signoff/sumac.toml model --corner ss -j 1``,
+which also runs the rows' points inside the ranges, for ss at 1.6 V and 42 C, and ``signoff sim
+signoff/sumac.toml model --corner C --at vdd=V --at temp=T`` for the other points.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +156,34 @@ vdd=V --at temp=T`` for the points inside the ranges.
      - 2, 3
      - 349
      - 7.6e-31
-INSIDE_ROWS
+   * - tt, 1.6 V, 42 C
+     - 0.513
+     - 0.506
+     - 1.2
+     - 2, 3
+     - 283
+     - 3.1e-24
+   * - ss, 1.6 V, 42 C
+     - 0.607
+     - 0.566
+     - 7.2
+     - 2, 3
+     - 289
+     - 7.8e-25
+   * - sf, 1.7 V, 20 C
+     - 0.516
+     - 0.487
+     - 6.0
+     - 3, 4
+     - 388
+     - 9.7e-35
+   * - fs, 1.7 V, 20 C
+     - 0.433
+     - 0.433
+     - 0.1
+     - 2, 3
+     - 251
+     - 5.1e-21
 
 At tt the model's replica needs 0.420 ns and code 2 delivers 0.419 ns, so the model first passes
 at code 3, where the pulse testbench's replica passes at code 2. The calibration testbench of the

@@ -266,6 +266,17 @@ class BenchOutput(unittest.TestCase):
         self.assertAlmostEqual(mu[0][1][1][3], samples.mean() + 80.0)
         self.assertAlmostEqual(sigma[1][0][1][7], samples.std(ddof=1))
 
+    def test_unmeasured_pulse_fails(self):
+        rows = [[temp, supply, copy, code, 300.0 * 1.4 ** code, 80.0, 650.0] for temp in (0, 85)
+                for supply in (1.4, 1.8) for copy in range(model_bench.PULSE_COPIES) for code in range(8)]
+        table = model_bench.fit_pulses(rows)
+        self.assertAlmostEqual(table[1, 0, 2, 3, 0], 300.0 * 1.4 ** 3)
+        rows[7][4] = -300.0
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.fit_pulses(rows)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.fit_pulses(rows[1:])
+
     def test_offset_out_of_range_fails(self):
         rows = [[temp, supply, tile, -8.0] for temp in (0, 85) for supply in (1.4, 1.8)
                 for tile in range(model_bench.SENSE_TILES)]
@@ -282,6 +293,21 @@ class BenchOutput(unittest.TestCase):
                 model_bench.reference_pulse([row])
         with self.assertRaises(model_bench.BenchError):
             model_bench.reference_pulse([])
+
+    def test_decks(self):
+        environment = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice", "corner": "tt",
+                       "process": "tt", "vdd": 1.8, "temp": 27.0, "folder": Path(".")}
+        decks = model_bench.jobs(environment)
+        for name, text in decks.items():
+            lines = text.split("\n")
+            self.assertTrue(lines[0].startswith("SUMAC model: "), name)
+            self.assertLess(lines.index(".option seed=" + lines[1].split("=")[1]),
+                            lines.index(".include /corner/header.spice"), name)
+            mismatch = name.startswith(("cells", "pulse", "offset"))
+            self.assertIn(f".param MC_MM_SWITCH={int(mismatch)}", lines, name)
+        self.assertNotIn("klu", decks["noise"])
+        seeds = {decks[f"cells_b{bit}_{temp}"].split("\n")[1] for bit in range(8) for temp in ("0c", "85c")}
+        self.assertEqual(len(seeds), 8)
 
     def test_missing_environment_fails(self):
         with self.assertRaises(model_bench.BenchError):

@@ -76,7 +76,7 @@ run above.
 | Row | Limit | Figure | Where | Bench | Blocks |
 |---|---|---|---|---|---|
 | Model's minimum passing pulse against the write chain | at most 15% | 7.7% (1.2% at ff) | fs | model | model and schematic |
-| The same inside the ranges (our own) | at most 15% | INSIDE | INSIDE_WHERE | model | model and schematic |
+| The same inside the ranges (our own) | at most 15% | 7.2% | ss, 1.6 V, 42 C | model | model and schematic |
 | Model PSNR at the calibrated code (stretch row) | at least 38 dB | 301.6 dB | ss, 1.4 V, 0 C | model | model |
 | Model's replica first passing and kept code | | 2 and 3 (ss, sf, fs), 3 and 4 (tt, ff) | every corner | model | model |
 
@@ -84,8 +84,10 @@ Each drawn block passes its own configuration in the same run: DRC in Magic and 
 its testbench on the extraction at five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica,
 399 um2; sumac_sense, 214 um2 a tile). The planted faults (a dummy gate tied low in the sense tile,
 a missing WBL via in the cell's script, a kept code without margin in the controller) are each
-caught. The crossings of process with supply and temperature, the drift of the trimmed pulse and
-the read yield under mismatch are in doc/crossings.rst.
+caught. The fourth, the WWLB driver's pull-down left at minimum width, came later: on a copy at tt
+it takes the model's pulse error to 26.9% and fails model_pulse, and it has not run in CI. The
+crossings of process with supply and temperature, the drift of the trimmed pulse and the read yield
+under mismatch are in doc/crossings.rst.
 
 The calibration controller runs in ngspice through d_cosim, which draws no supply current, so the
 supply-current figure covers the core and the transistor inverters that stand for the controller's
