@@ -381,6 +381,7 @@ let half = supply/2
 
 * The bus is driven by the bisection source and WEN stays high, as in the pulse testbench. Writing
 * 0 is bisected on the first half of the sequence alone, then writing 1 is tried at the width found.
+* Widths are measured only on passing trials, since a runt never reaches VDD/2 at the far end.
 alter rgen = 1g
 alter rsrc = 200
 alter @vwen[pwl] = [ 0 $&supply 200n $&supply ]
@@ -401,17 +402,20 @@ while step le {REFERENCE_STEPS}
   let fall = close + 0.1n
   alter @vtest[pwl] = [ 0 0 6.5n 0 6.6n $&supply $&close $&supply $&fall 0 55.5n 0 55.6n $&supply 55.9n $&supply 56n 0 ]
   tran 0.1n 47n
-  meas tran open0 when v(wwl)=$&half rise=1 from=5n to=30n
-  meas tran close0 when v(wwl)=$&half fall=1 from=5n to=30n
   meas tran q0 find v(xrep.qb) at=46.3n
   let pass = q0 gt half
+  if pass
+    meas tran open0 when v(wwl)=$&half rise=1 from=5n to=30n
+    meas tran close0 when v(wwl)=$&half fall=1 from=5n to=30n
+    let width = close0 - open0
+  end
   set run = $curplot
   setplot const
   let pass = {{$run}}.pass
   if pass
     let hi = trial
     let found = 1
-    let width0 = {{$run}}.close0 - {{$run}}.open0
+    let width0 = {{$run}}.width
   else
     let lo = trial
   end
@@ -443,16 +447,19 @@ while step le {REFERENCE_STEPS}
   alter @vtest[pwl] = [ 0 0 6.5n 0 6.6n $&supply $&close $&supply $&fall 0 55.5n 0 55.6n $&supply $&close1 $&supply $&fall1 0 ]
   tran 0.1n 97n
   meas tran q1 find v(xrep.qb) at=95.3n
-  meas tran open1 when v(wwl)=$&half rise=1 from=54n to=80n
-  meas tran close1 when v(wwl)=$&half fall=1 from=54n to=80n
   let pass1 = q1 lt half
+  if pass1
+    meas tran open1 when v(wwl)=$&half rise=1 from=54n to=80n
+    meas tran close1 when v(wwl)=$&half fall=1 from=54n to=80n
+    let width = close1 - open1
+  end
   set run = $curplot
   setplot const
   let pass1 = {{$run}}.pass1
   if pass1
     let hi1 = trial1
     let found1 = 1
-    let width1 = {{$run}}.close1 - {{$run}}.open1
+    let width1 = {{$run}}.width
   else
     let lo1 = trial1
   end
@@ -482,7 +489,8 @@ def run_deck(folder, name, text):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {log}")
     for line in (result.stdout + result.stderr).split("\n"):
-        if line.strip().lower().startswith("error"):
+        text = line.strip().lower()
+        if text.startswith("error") or "timestep too small" in text or "aborted" in text:
             raise BenchError(f"{deck.name}: {line.strip()}")
     return result.stdout
 
