@@ -22,7 +22,8 @@ FIGURES_FILE = "model_figures.txt"
 # Cell fit: mismatched samples of each bit position at the first edge, nominal cells at both
 CELL_EDGES_PS = (60.0, 140.0)
 CELL_SAMPLES = 4
-CELL_STEPS = 8
+CELL_STEPS = 9
+CELL_LOWEST_NS = 0.02
 CELL_HIGHEST_NS = 3.0
 WORDLINE_OHMS = 200
 BITLINE_OHMS = 300
@@ -38,7 +39,7 @@ NOISE_WINDOW_NS = 0.5
 SAE_SHARES = (0.6, 0.55, 0.5, 0.45, 0.4, 0.35)
 
 # Reference: b0 on the far-end replica through the write chain
-REFERENCE_STEPS = 8
+REFERENCE_STEPS = 9
 REFERENCE_HIGHEST_NS = 2.5
 
 # Write-gate widths of the 17 cells on a row (two pixels and the replica), for the lumped gate load
@@ -87,17 +88,19 @@ def supply_loop(body):
 def wordline_points(half_ramp, level, tests, complement):
     """PWL points of WWL (or WWLB) through the controller's sequence.
 
-    A long write at 1 ns and 50 ns sets the cell, and the test pulses open at 6.6 ns and 55.6 ns;
-    their closing ramps run between the ngspice variables named in tests (suffixes a and b).
+    A long write at 1 ns and 50 ns sets the cell, and the test pulses open at 6.6 ns and 55.6 ns.
+    A test pulse's corners are the ngspice variables named in tests: suffix r ends the rising ramp,
+    a and b start and end the falling one, and p (q for WWLB) is its top level.
     """
     high, low = (0, level) if complement else (level, 0)
     points = [("0", low)]
     for start, close in (("1n", "2.5n"), ("6.6n", tests[0]), ("50n", "51.5n"), ("55.6n", tests[1])):
-        points += [(f"{start}-{half_ramp}", low), (f"{start}+{half_ramp}", high)]
         if close.startswith("$"):
-            points += [(close + "a", high), (close + "b", low)]
+            top = close + ("q" if complement else "p")
+            points += [(f"{start}-{half_ramp}", low), (close + "r", top), (close + "a", top), (close + "b", low)]
         else:
-            points += [(f"{close}-{half_ramp}", high), (f"{close}+{half_ramp}", low)]
+            points += [(f"{start}-{half_ramp}", low), (f"{start}+{half_ramp}", high),
+                       (f"{close}-{half_ramp}", high), (f"{close}+{half_ramp}", low)]
     return points
 
 
@@ -106,7 +109,8 @@ def cell_deck(environment, temp, cells, mismatch, seed, kind):
 
     cells holds (bit, edge in ps, label) for each instance. Writing 0 is bisected on the first
     half of the sequence alone; writing 1 is then tried at the width found, and bisected only for
-    the cells that fail it. Each line printed holds the larger of the two pulses' bounds.
+    the cells that fail it. Each line printed holds the larger of the two pulses' bounds, and a
+    flag that is 0 unless the cell wrote both values within the range and failed somewhere in it.
     """
     count = len(cells)
     what = "under mismatch" if mismatch else "nominal"
@@ -126,8 +130,15 @@ def cell_deck(environment, temp, cells, mismatch, seed, kind):
     set_sources = []
     for index, (_, edge, _) in enumerate(cells):
         half_ramp = f"{edge / 1.6 * 1e-12:.4e}"
-        set_sources += [f"let c0a = 6.6n + w0[{index}] - {half_ramp}", f"let c0b = 6.6n + w0[{index}] + {half_ramp}",
-                        f"let c1a = 55.6n + w1[{index}] - {half_ramp}", f"let c1b = 55.6n + w1[{index}] + {half_ramp}"]
+        # A test pulse shorter than its ramps becomes a triangle with the same 50% points.
+        for name, opening, width in (("c0", "6.6n", f"w0[{index}]"), ("c1", "55.6n", f"w1[{index}]")):
+            set_sources += [f"let middle = {opening} + {width}/2",
+                            f"let short = {width} lt 2*{half_ramp}",
+                            f"let {name}r = short*(middle - 0.5e-12) + (1 - short)*({opening} + {half_ramp})",
+                            f"let {name}a = short*(middle + 0.5e-12) + (1 - short)*({opening} + {width} - {half_ramp})",
+                            f"let {name}b = {opening} + {width} + {half_ramp}",
+                            f"let {name}p = supply*(short*({width}/2 + {half_ramp})/(2*{half_ramp}) + (1 - short))",
+                            f"let {name}q = supply - {name}p"]
         for name, complement in ((f"vwl{index}", False), (f"vwlb{index}", True)):
             points = wordline_points(half_ramp, "$&supply", ("$&c0", "$&c1"), complement)
             text = " ".join(f"{time} {value}" for time, value in points)
@@ -146,21 +157,19 @@ def cell_deck(environment, temp, cells, mismatch, seed, kind):
         return block + ["destroy $run"]
 
     control = [".control", "save " + " ".join(f"xc{index}.qb" for index in range(count)), f"option temp={temp}"]
-    lowest = " ".join(f"{edge / 0.8 * 1e-12:.4e}" for _, edge, _ in cells)
     body = ["alter vdd dc = $&supply",
             "alter @vwbl[pwl] = [ 0 $&supply 5n $&supply 5.1n 0 54n 0 54.1n $&supply ]",
             "alter @vrwl[pwl] = [ 0 0 45.3n 0 45.4n $&supply 46.8n $&supply 46.9n 0 94.3n 0 94.4n $&supply "
             "95.8n $&supply 95.9n 0 ]",
-            f"compose lowest values {lowest}",
-            "let lo0 = lowest", f"let hi0 = vector({count})*0 + {CELL_HIGHEST_NS}n",
-            f"let found0 = vector({count})*0", "let found1 = found0",
+            f"let lo0 = vector({count})*0 + {CELL_LOWEST_NS}n", f"let hi0 = vector({count})*0 + {CELL_HIGHEST_NS}n",
+            f"let found0 = vector({count})*0", "let found1 = found0", "let missed0 = found0",
             "let pass0 = found0", "let pass1 = found0",
             "* writing 0",
             "let step = 0", f"while step le {CELL_STEPS}",
             "if step eq 0", "let w0 = hi0", "else", "let w0 = (lo0 + hi0)/2", "end", "let w1 = w0"]
     body += set_sources + judge("47n", [("qa", "46.3n")])
     body += ["let hi0 = pass0*w0 + (1 - pass0)*hi0", "let lo0 = pass0*lo0 + (1 - pass0)*w0",
-             "let found0 = found0 + pass0", "let step = step + 1", "end",
+             "let found0 = found0 + pass0", "let missed0 = missed0 + (1 - pass0)", "let step = step + 1", "end",
              "* writing 1, first at the write-0 pulse found",
              "let w0 = hi0", "let w1 = hi0"]
     body += set_sources + judge("96n", [("qa", "46.3n"), ("qb", "95.3n")])
@@ -172,8 +181,8 @@ def cell_deck(environment, temp, cells, mismatch, seed, kind):
     body += set_sources + judge("96n", [("qb", "95.3n")])
     body += ["let hi1 = pass1*w1 + (1 - pass1)*hi1", "let lo1 = pass1*lo1 + (1 - pass1)*w1",
              "let found1 = found1 + pass1", "let step = step + 1", "end", "end",
-             "let limit = hi0", "let limit = (hi1 gt hi0)*hi1 + (hi1 le hi0)*hi0",
-             "let seen = (found0 gt 0) & (found1 gt 0)"]
+             "let limit = (hi1 gt hi0)*hi1 + (hi1 le hi0)*hi0",
+             "let seen = (found0 gt 0) & (found1 gt 0) & (missed0 gt 0)"]
     for index, (bit, edge, label) in enumerate(cells):
         body += [f"let value = limit[{index}]*1e12", f"let flag = seen[{index}]",
                  f'echo "{kind} {temp:g} $&supply {bit} {edge:g} {label} $&value $&flag"']
@@ -540,7 +549,7 @@ def fit_cells(mismatch_rows, nominal_rows):
         for temp, supply, bit, edge, label, pulse, seen in rows:
             if seen != 1:
                 raise BenchError(f"b{int(bit)} cell {int(label)} at {supply} V, {temp:g} C and a {edge:g} ps edge "
-                                 f"never wrote both values within {CELL_HIGHEST_NS} ns")
+                                 f"has a minimum passing pulse outside {CELL_LOWEST_NS} to {CELL_HIGHEST_NS} ns")
             i, j = end_index(supply, temp)
             slot = int(label) if table is samples else CELL_EDGES_PS.index(edge)
             table[i, j, int(bit), slot] = pulse
