@@ -705,8 +705,8 @@ run. Each cell switches at its own time, so the number of time steps grows with 
 as the cost of each step: nine bisection steps at one supply took 36 s for 64 cells in one deck and
 1.2 s for four. The fit now runs one
 deck a bit position (four samples, both supplies), which with the other decks brings a whole corner
-to about 260 s of CPU (1305 s for the five corners of ``make model-sweep``, at most two ngspice
-processes at once).
+to about 295 s of CPU (1474 s for the five corners of ``make model-sweep`` at commit 5cfc8ee, at
+most two ngspice processes at once), just inside the 5 minutes planned.
 
 *Operating point at ss.* The first run at ss, 1.4 V and 0 C passed its 10-minute limit. The write
 chain's operating point needed about 4000 iterations of gmin stepping before every transient, which
@@ -725,4 +725,13 @@ VDD), where the pair is saturated, and gives 2.0 to 5.4 mV at tt.
 pulse at ss was 14.7% above the write chain at 1.6 V and 42 C (0.650 against 0.566 ns) and 12.4%
 at 1.7 V and 20 C, close to the 15% of the specification, while it was within 3.6% at the corners
 themselves. Interpolating the reciprocal of each time, a rate, gives 7.2% and 6.0% (0.607 and
-0.546 ns), from the same fit.
+0.546 ns) from the same fit, in runs of ``signoff sim signoff/sumac.toml model --corner ss`` with the
+code of commit 495fec2.
+
+*Cells held at the ramp.* The cell fit first bisected each pulse down to its own ramp time, because a
+PWL pulse shorter than its ramps has its corners out of order. b7 at 1.8 V, 0 C and a 140 ps edge
+(175 ps ramp) at ff then came out at 186.0 ps, one bisection step above that bound, so it may never
+have failed at all. A test pulse shorter than its ramps is now a triangle with the same 50% points,
+the bisection starts at 20 ps, and a cell that passes every trial fails the run. The same cell now
+needs 194.6 ps.
+

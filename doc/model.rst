@@ -26,7 +26,7 @@ interpolated in supply and temperature. Times (mu_b, p_k, the wordline edge and 
 interpolated through their reciprocals, because a write or delay time goes roughly as one over the
 drive current, which is far closer to linear in the supply than the time is. At ss, b0 needs 843 ps
 at 1.4 V and 475 ps at 1.8 V (0 C); a straight line in time puts b0 14.7% slower than the write
-chain at 1.6 V and 42 C, the reciprocal 7.2%. Spreads and the read figures are interpolated as
+chain at 1.6 V and 42 C, the reciprocal 7.2% (runs of an earlier cut of the cell fit). Spreads and the read figures are interpolated as
 they are.
 
 The cell and the row driver
@@ -106,10 +106,9 @@ Results
 
 The figures below come from the model, except the write chain's column, which is a transistor
 figure (schematic write path and cells, extracted sense tile). Each line is one run of the model
-testbench: ``make model-sweep`` at commit 495fec2 for the five corners (``signoff sim
-bench/model.toml model --corner C``), ``signoff sim signoff/sumac.toml model --corner ss -j 1``,
-which also runs the rows' points inside the ranges, for ss at 1.6 V and 42 C, and ``signoff sim
-signoff/sumac.toml model --corner C --at vdd=V --at temp=T`` for the other points.
+testbench: ``make model-sweep`` at commit 5cfc8ee for the five corners (``signoff sim
+bench/model.toml model --corner C``), and ``signoff sim signoff/sumac.toml model --corner C --at
+vdd=V --at temp=T`` at the same commit for the points inside the ranges.
 
 .. list-table::
    :header-rows: 1
@@ -122,85 +121,87 @@ signoff/sumac.toml model --corner C --at vdd=V --at temp=T`` for the other point
      - PSNR at the kept code (dB)
      - BER of b0 at the kept code
    * - tt, 1.8 V, 27 C
-     - 0.420
+     - 0.418
      - 0.410
-     - 2.4
-     - 3, 4
-     - 375
-     - 1.9e-33
+     - 1.8
+     - 2, 3
+     - 209
+     - 8.0e-17
    * - ss, 1.4 V, 0 C
-     - 0.910
+     - 0.904
      - 0.878
-     - 3.6
+     - 2.9
      - 2, 3
-     - 302
-     - 4.3e-26
+     - 329
+     - 7.2e-29
    * - ff, 1.8 V, 85 C
-     - 0.370
+     - 0.366
      - 0.374
-     - 1.2
-     - 3, 4
-     - 263
-     - 3.2e-22
+     - 2.0
+     - 2, 3
+     - 167
+     - 1.4e-12
    * - sf, 1.4 V, 0 C
-     - 0.889
-     - 0.915
-     - 2.8
+     - 0.898
+     - 0.910
+     - 1.3
      - 2, 3
-     - 161
-     - 5.1e-12
+     - 156
+     - 1.6e-11
    * - fs, 1.4 V, 0 C
-     - 0.626
+     - 0.618
      - 0.581
-     - 7.7
+     - 6.4
      - 2, 3
-     - 349
-     - 7.6e-31
+     - 389
+     - 8.4e-35
    * - tt, 1.6 V, 42 C
-     - 0.513
-     - 0.506
-     - 1.2
+     - 0.511
+     - 0.501
+     - 2.0
      - 2, 3
-     - 283
-     - 3.1e-24
+     - 278
+     - 9.8e-24
    * - ss, 1.6 V, 42 C
-     - 0.607
-     - 0.566
-     - 7.2
+     - 0.606
+     - 0.562
+     - 7.9
      - 2, 3
-     - 289
-     - 7.8e-25
+     - 291
+     - 5.4e-25
    * - sf, 1.7 V, 20 C
-     - 0.516
-     - 0.487
-     - 6.0
+     - 0.515
+     - 0.482
+     - 6.8
      - 3, 4
-     - 388
-     - 9.7e-35
+     - 383
+     - 3.3e-34
    * - fs, 1.7 V, 20 C
+     - 0.429
      - 0.433
-     - 0.433
-     - 0.1
+     - 1.0
      - 2, 3
-     - 251
-     - 5.1e-21
+     - 281
+     - 4.6e-24
 
-At tt the model's replica needs 0.420 ns and code 2 delivers 0.419 ns, so the model first passes
-at code 3, where the pulse testbench's replica passes at code 2. The calibration testbench of the
-controller takes the model's codes (3, 2, 3, 2, 2 at tt, ss, ff, sf and fs) from the recorded sweep.
+The model's replica first passes at code 2 and keeps code 3 at every corner, as the pulse
+testbench's replica does (sf at 1.7 V and 20 C first passes at code 3). The calibration testbench of the controller takes these codes from the
+recorded sweep.
 
 At the kept code the write failures are far below the sense errors for every bit position but b0,
-so the PSNR stays above 160 dB at every corner. It falls to about 25 dB at code 0 (tt, 1.4 V, 0 C),
-where b0 to b3 fail every write that changes them (a bit error rate of 0.5). The offset spread from four tiles is 5.9 to
-8.8 mV and the noise estimate 1.4 to 7.9 mV, except 19.5 mV at sf, 1.4 V and 0 C, where the SAE
-level that the noise point picks leaves the input pair with little gain. The spreads of mu_b come
-from four samples a bit position and s_k from three copies, so the failure probabilities far in the
-tails are rough; the pulse comparison uses only the means.
+so the PSNR stays above 150 dB at every corner. At tt, 1.4 V and 0 C it falls to 43 dB at code 1 and
+27 dB at code 0, where b0 to b3 fail every write that changes them (a bit error rate of 0.5). The
+offset spread from four tiles is 5.9 to 8.8 mV and the noise estimate 1.4 to 7.9 mV, except
+19.5 mV at sf, 1.4 V and 0 C, where the SAE level that the noise point picks leaves the input pair
+with little gain. The spreads of mu_b come from four samples a bit position and s_k from three
+copies, so the failure probabilities far in the tails are rough; the pulse comparison uses only the
+means.
 
-With the planted fault ``wwlb_pulldown_minimum`` applied to a copy of the project,
-``signoff sim bench/model.toml model --corner tt`` gives 26.9% (model 0.420 ns, write chain
-0.574 ns), and the row model_pulse fails. The write chain then needs a longer pulse to write 1,
-which the model does not see.
+With the planted fault ``wwlb_pulldown_minimum`` applied to a copy of the project at commit
+5cfc8ee, ``signoff sim bench/model.toml model --corner tt`` gives 27.3% (model 0.418 ns, write
+chain 0.574 ns), and the row model_pulse fails. The write chain then needs a longer pulse to write
+1, which the model does not see. That run took 337 s of CPU, because the reference also bisects the
+write of 1.
 
 Curves for the datasheet are in ``doc/model_sweep.csv``, written by ``make model-sweep`` from one
 run of the model testbench at each corner's own supply and temperature: the pulse, the first passing
@@ -210,7 +211,6 @@ bit position, at 1.4, 1.6 and 1.8 V and 0, 27 and 85 C.
 Run time
 --------
 
-A corner takes about 260 s of CPU (1305 s for the five corners of the sweep) and 2 to 4.5 minutes
+A corner takes about 295 s of CPU (1474 s for the five corners of the sweep) and about 2.5 minutes
 of wall time, with at most two ngspice processes at once; the reference's bisection through the
-write chain is the longest deck. With the planted fault the reference also bisects the write of 1,
-and the run at tt took 422 s of CPU.
+write chain is the longest deck. The points inside the ranges took 247 to 268 s each.

@@ -68,24 +68,24 @@ figures follow it. Where a row is held at several corners, the worst is given.
 | Controller routing violations | 0 | 0 | | flow | |
 | Controller setup and hold slack | at least 0 | 0.42 ns and 0.18 ns | ss_n40C_1v40, ff_n40C_1v95 | flow | |
 
-The Python model's figures come from `make model-sweep` at commit 495fec2, one run of the model
+The Python model's figures come from `make model-sweep` at commit 5cfc8ee, one run of the model
 testbench at each corner's own supply and temperature, and from the runs at 1.6 V and 42 C and at
 1.7 V and 20 C named in the Python model section of the documentation. They were not part of the CI
 run above.
 
 | Row | Limit | Figure | Where | Bench | Blocks |
 |---|---|---|---|---|---|
-| Model's minimum passing pulse against the write chain | at most 15% | 7.7% (1.2% at ff) | fs | model | model and schematic |
-| The same inside the ranges (our own) | at most 15% | 7.2% | ss, 1.6 V, 42 C | model | model and schematic |
-| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 301.6 dB | ss, 1.4 V, 0 C | model | model |
-| Model's replica first passing and kept code | | 2 and 3 (ss, sf, fs), 3 and 4 (tt, ff) | every corner | model | model |
+| Model's minimum passing pulse against the write chain | at most 15% | 6.4% (1.3% at sf) | fs | model | model and schematic |
+| The same inside the ranges (our own) | at most 15% | 7.9% | ss, 1.6 V, 42 C | model | model and schematic |
+| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 329 dB | ss, 1.4 V, 0 C | model | model |
+| Model's replica first passing and kept code | | 2 and 3 | every corner | model | model |
 
 Each drawn block passes its own configuration in the same run: DRC in Magic and KLayout, LVS, and
 its testbench on the extraction at five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica,
 399 um2; sumac_sense, 214 um2 a tile). The planted faults (a dummy gate tied low in the sense tile,
 a missing WBL via in the cell's script, a kept code without margin in the controller) are each
 caught. The fourth, the WWLB driver's pull-down left at minimum width, came later: on a copy at tt
-it takes the model's pulse error to 26.9% and fails model_pulse, and it has not run in CI. The
+it takes the model's pulse error to 27.3% and fails model_pulse, and it has not run in CI. The
 crossings of process with supply and temperature, the drift of the trimmed pulse and the read yield
 under mismatch are in doc/crossings.rst.
 
@@ -106,7 +106,7 @@ make macro        # the whole macro at the typical corner, about 35 minutes
 make test         # the project's own tests, then signoff run on every configuration in signoff/
 make read-yield   # one column under mismatch at ss and sf, outside CI
 make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
-make model        # the Python model fitted at one corner (CORNER=tt), about 4.5 CPU-minutes
+make model        # the Python model fitted at one corner (CORNER=tt), about 5 CPU-minutes
 make model-sweep  # the model at all five corners, and its curves in doc/model_sweep.csv
 make layout-png   # the layout pictures in doc/
 ```
