@@ -155,6 +155,20 @@ def corner_table(results):
 
 
 # Curves
+CORNER_POINTS = {"tt": (1.8, 27), "ss": (1.4, 0), "ff": (1.8, 85), "sf": (1.4, 0), "fs": (1.4, 0)}
+PSNR_SHOWN_DB = 200
+
+
+def corner_rows(sweep, corner):
+    """Sweep rows at the corner's own supply and temperature, by code."""
+    vdd, temp = CORNER_POINTS[corner]
+    rows = [row for row in sweep if row["corner"] == corner
+            and abs(number(row["vdd_v"], "sweep") - vdd) < 1e-6 and abs(number(row["temp_c"], "sweep") - temp) < 1e-6]
+    if len(rows) != 8:
+        raise ResultsError(f"the model sweep has {len(rows)} codes for {corner} at {vdd} V and {temp} C, not 8")
+    return sorted(rows, key=lambda row: int(row["code"]))
+
+
 def plot(results_path, sweep_path, out_folder):
     import matplotlib
     import matplotlib.ticker
@@ -186,13 +200,12 @@ def plot(results_path, sweep_path, out_folder):
 
     figure, axes = pyplot.subplots(figsize=(4.5, 3.2), dpi=100)
     for corner in CORNERS:
-        points = sorted((int(row["bit"]), number(row["value"], sweep_path)) for row in sweep
-                        if row["figure"] == "min_pulse_ns" and row["corner"] == corner)
-        if points:
-            axes.plot([bit for bit, _ in points], [value for _, value in points], label=corner, **style)
+        rows = corner_rows(sweep, corner)
+        axes.plot(range(8), [number(rows[0][f"mu_b{bit}_ns"], sweep_path) for bit in range(8)],
+                  label=corner, **style)
     axes.set_xlabel("bit position in the pixel")
     axes.set_ylabel("minimum passing pulse (ns)")
-    axes.set_title("Minimum passing pulse by bit (model fit)", fontsize=9)
+    axes.set_title("Minimum passing pulse by bit, far end (model)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -201,21 +214,21 @@ def plot(results_path, sweep_path, out_folder):
 
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
     for corner in CORNERS:
-        points = sorted((int(row["bit"]), number(row["value"], sweep_path)) for row in sweep
-                        if row["figure"] == "ber_kept" and row["corner"] == corner)
-        if points:
-            left.semilogy([bit for bit, _ in points], [max(value, 1e-30) for _, value in points],
-                          label=corner, **style)
-        points = sorted((int(row["code"]), number(row["value"], sweep_path)) for row in sweep
-                        if row["figure"] == "psnr_db" and row["corner"] == corner)
-        if points:
-            right.plot([code for code, _ in points], [value for _, value in points], label=corner, **style)
+        rows = corner_rows(sweep, corner)
+        kept = [row for row in rows if row["code"] == row["kept_code"]]
+        if len(kept) != 1:
+            raise ResultsError(f"{sweep_path}: no single row at the kept code for {corner}")
+        rates = [max(number(kept[0][f"ber_b{bit}"], sweep_path), 1e-30) for bit in range(8)]
+        left.semilogy(range(8), rates, label=corner, **style)
+        codes = [int(row["code"]) for row in rows]
+        right.plot(codes, [min(number(row["psnr_db"], sweep_path), PSNR_SHOWN_DB) for row in rows],
+                   label=corner, **style)
     left.set_xlabel("bit position in the pixel")
     left.set_ylabel("bit error rate at the kept code")
-    left.set_title("BER by bit (model)", fontsize=9)
+    left.set_title("BER by bit, floored at 1e-30 (model)", fontsize=9)
     right.set_xlabel("CODE")
     right.set_ylabel("PSNR (dB)")
-    right.set_title("PSNR against code (model)", fontsize=9)
+    right.set_title(f"PSNR against code, shown up to {PSNR_SHOWN_DB:.0f} dB (model)", fontsize=9)
     for axes in (left, right):
         axes.legend(fontsize=7)
         axes.grid(True, which="both", linewidth=0.3)
