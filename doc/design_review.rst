@@ -171,7 +171,10 @@ reviewed again by a reviewer who had no part in them.
      - medium
      - The cell is fitted alone, and the reference is the whole chain in the pulse bench, at interior
        points too.
-     - model_pulse; the model is not built yet and is listed
+     - model_pulse at every corner, model_pulse_inside (tt and ss at 1.6 V, 42 C) and
+       model_pulse_skewed (sf and fs at 1.7 V, 20 C); the planted fault wwlb_pulldown_minimum, a WWLB
+       pull-down left at minimum width, which the fit does not see and the write chain does, fails
+       model_pulse
    * - R13
      - The offset bench fired SAE with a 100 ps edge, sharper than the core's.
      - medium
