@@ -118,17 +118,28 @@ Curves
 
 .. figure:: datasheet_pulse.png
 
-   Write pulse at the far end against CODE at the five corners, from the pulse testbench of the same
-   run (schematic).
+   Write pulse at the far end against CODE at the five corners, from the pulse testbench of the
+   sign-off run (schematic write path and cells, extracted wordline and bitline loads).
 
 .. figure:: datasheet_min_pulse.png
 
-   Minimum passing pulse by bit position, from the model's fit of the cell alone at each corner.
+   Minimum passing pulse at the far end by bit position, from the model: each bit position's cell
+   fitted alone under mismatch and composed with the row driver's far-end edge, at each corner's own
+   supply and temperature.
 
 .. figure:: datasheet_ber_psnr.png
 
    Bit error rate by bit position at the kept code, and PSNR of generated 8-bit images against
-   CODE, from the model.
+   CODE, from the model. Rates below 1e-30 are drawn at 1e-30, and PSNR above 200 dB at 200 dB.
+
+The curves from the model come from ``make model-sweep`` (doc/model_sweep.csv, whose first line
+names the run), one run of the model testbench at each corner. At every corner the model puts the
+replica's first passing code at 2 and keeps code 3, and its minimum passing pulse of the far-end b0
+replica is within 6.4% of the transistor write chain's. The grading shows in the BER: at the kept
+code a failed write is most likely on b0, and b4 to b7 lie below 1e-30 at every corner. PSNR figures
+of hundreds of dB only say that no bit is expected to fail over the images written; the model's
+mismatch spreads come from a few samples a bit position, so its tails are rough (Python model
+section of the documentation).
 
 Layout
 ------

@@ -36,6 +36,16 @@ carry the routed controller, where the supply current and the controller-to-core
 and ss, sf and fs keep d_cosim, as review R10 allows. Both routed corners are past the 25 minutes
 after which the bench is to be reviewed again.
 
+*Out of memory in CI.* In the CI run of commit 50243da on a clean clone, the kernel killed the macro
+testbench at ff one minute into its run for lack of memory, so its rows had no figure. Each SKY130
+device carries its own model card, so a deck's memory grows with its transistors: the macro
+testbench takes about 3.5 GB with the routed controller, the access testbench 2.9 GB with the
+extracted array and tiles, and the msbwrite and cell testbenches 0.16 and 0.1 GB. The run had
+started the five macro corners and three access corners together, about 26 GB on a machine of
+23 GB. The previous CI run, with the controller in d_cosim, had just fitted. The access bench is now
+listed after the smaller benches, so it runs once the macro corners are done, and the five macro
+corners run beside benches of a few hundred MB.
+
 *XSPICE and trtol.* With the controller in d_cosim, ngspice lowers trtol from 7 to 1 for the whole
 circuit as soon as any XSPICE device is present. The whole macro bench then had not finished after
 30 minutes. The deck sets ``xtrtol=7``, which keeps the usual truncation-error control, and the whole
