@@ -7,7 +7,7 @@ SUMAC is a 256-bit SRAM macro in SKY130 for the line buffers of image sensors. I
 position in its pixel, so any write that fails under mismatch falls on a low bit. The write pulse is
 trimmed at start-up on a replica column of minimum-width cells, so the macro needs no trim at test.
 
-Unless a figure says otherwise, it comes from the sign-off run named in `Electrical
+Unless a figure says otherwise, it comes from the CI run named in `Electrical
 characteristics`_, in which the array, the replica column and the 17 sense tiles are simulated from
 Magic's capacitance extraction of their layout and every other block from its schematic with
 estimated wire loads. Curves from the Python model say so.
@@ -100,11 +100,15 @@ Electrical characteristics
 
 The table gives each figure at the five sign-off corners: tt (1.8 V, 27 C), ss (1.4 V, 0 C, high
 wire RC), ff (1.8 V, 85 C, low wire RC), sf and fs (1.4 V, 0 C). It is written by
-``scripts/datasheet.py`` from doc/results.csv, the figures of the sign-off run of commit 18d78e3 on a
-clean clone. Supply current is averaged over alternating checkerboard reads and writes at 50 MHz.
-The specification holds it at tt, where it is 164.7 uA against 150 uA and not met. In that run the
-controller ran in d_cosim and drew no current, so the figures cover the core and the inverters that
-stand for the controller's outputs. Standby is taken with the clock stopped.
+``scripts/datasheet.py`` from doc/results.csv, the figures of the CI run of commit 50243da on a
+clean clone. The macro testbench carries the routed controller as standard-cell transistors at tt
+and ff and keeps it in d_cosim at ss, sf and fs, where the controller's current is that of the
+inverters that stand for its outputs. Supply current is averaged over alternating checkerboard
+reads and writes at 50 MHz, and standby is taken with the clock stopped. The specification holds the
+supply current at tt, where it is 167.4 uA (core 163.8 uA, controller 3.54 uA) against 150 uA and
+not met. In that CI run the macro testbench at ff was killed for lack of memory and gave no figure.
+A separate run at ff on commit 6a4c255, with the same circuit, gave 0 bit errors, 32 calibration
+cycles, code 3, 196.3 uA in operation and 23.6 uA in standby.
 
 .. include:: datasheet_corners.rst
 

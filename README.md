@@ -32,14 +32,18 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from one CI run of `make test` on a clean clone of commit 18d78e3 (85.5
-minutes on 8 cores), except the supply-current rows, which come from the runs with the routed
-controller described below the table. The later commits change no circuit; the pulse and drift testbenches now
-share one write chain, and their reruns at tt and ss gave the same figures. The access and macro testbenches simulate Magic's capacitance extraction of
-the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile;
-every other block is simulated from its schematic, with the extracted wordline and bitline loads
-where the testbench carries them. No figure in this table comes from the Python model, whose own
-figures follow it. Where a row is held at several corners, the worst is given.
+Every figure below comes from one CI run of `make test` on a clean clone of commit 50243da, except
+where a row names another run. In that run the macro testbench at ff was killed one minute in for
+lack of memory, because the access testbench ran beside the five macro corners; its figures at ff
+come from a run of `signoff sim signoff/sumac.toml macro --corner ff` on commit 6a4c255, with the
+same circuit and controller netlist, which gave 0 bit errors and code 3. The access bench now runs
+after the small benches (design notes, Out of memory in CI), and CI was not rerun whole on that
+change. The access and macro testbenches simulate Magic's capacitance extraction of the drawn
+array, replica column and sense tiles, and the offset testbench the extracted sense tile; every
+other block is simulated from its schematic, with the extracted wordline and bitline loads where the
+testbench carries them. The macro testbench carries the routed controller as the kit's
+standard-cell transistors at tt and ff, and keeps it in d_cosim at ss, sf and fs. Where a row is held
+at several corners, the worst is given.
 
 | Row | Limit | Figure | Where | Bench | Blocks |
 |---|---|---|---|---|---|
@@ -47,14 +51,14 @@ figures follow it. Where a row is held at several corners, the worst is given.
 | Calibration cycles from reset | at most 128 | 22 to 32 | every corner | macro | extracted |
 | Calibration fail flag | 0 | 0 | every corner | macro | extracted |
 | Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro | extracted |
-| Supply current, alternating reads and writes | at most 150 uA | 167.5 uA (core 164.0 uA), not met | tt | macro | extracted, routed controller |
-| Core supply current (our own) | at most 115 uA | 164.0 uA, not met | tt | macro | extracted, routed controller |
-| Controller supply current (our own) | at most 15 uA | 3.55 uA | tt | macro | routed controller |
-| Standby current (stretch row) | at most 5 uA | 23.6 uA, not met | ff, 1.8 V, 85 C | macro | extracted, routed controller |
+| Supply current, alternating reads and writes | at most 150 uA | 167.4 uA, not met | tt | macro | extracted, routed controller |
+| Core supply current (our own) | at most 115 uA | 163.8 uA, not met | tt | macro | extracted |
+| Controller supply current (our own) | at most 15 uA | 3.54 uA | tt | macro | routed controller |
+| Standby current (stretch row) | at most 5 uA | 23.6 uA, not met (run of 6a4c255) | ff, 1.8 V, 85 C | macro | extracted, routed controller |
 | Read access, CLK to DOUT | at most 8 ns | 3.52 ns (1.59 ns at tt) | ss | access | extracted |
 | RBL and DRBL apart at sense enable, stored 1 and 0 | at least 150 mV | 704 mV and 183 mV | fs | access | extracted |
 | DRBL slope over a stored 1's RBL slope (our own) | 0.45 to 0.55 | 0.36 to 0.54, not met at fs and ss | fs | access | extracted |
-| Sense offset sigma, 200 samples | at most 8 mV | 5.6 mV (mean -10.4 mV) | ff, 1.4 V | saoffset | extracted tile |
+| Sense offset sigma, 200 samples | at most 8 mV | 5.6 mV | ff, 1.4 V | saoffset | extracted tile |
 | MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite | schematic |
 | Replica's first passing code | at most 6 | 2 | every corner | pulse | schematic |
 | Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.45 | ff | pulse | schematic |
@@ -65,39 +69,28 @@ figures follow it. Where a row is held at several corners, the worst is given.
 | WWL to WWLB skew | at most 100 ps | 80 ps | ss | pulse | schematic |
 | Cell read bump | at most 150 mV | 126 mV | ff | cell | schematic |
 | Cell read current, mean less 3 sigma, 200 samples | at least 10 uA | 38.1 uA | ss | cell | schematic |
+| Model's minimum passing pulse against the write chain | at most 15% | 6.4% | fs | model | model and schematic |
+| The same inside the ranges (our own) | at most 15% | 7.9% | ss, 1.6 V, 42 C | model | model and schematic |
+| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 329 dB | ss, 1.4 V, 0 C | model | model |
+| Input latch setup and hold (our own) | at most 0.5 and 0.1 ns | 0.40 ns and 0.001 ns | ss, ff | latch | schematic |
 | Calibration logic testbench failures | 0 | 0 | | rtl | |
 | Reset test, unknown outputs | 0 | 0 | | rtl | |
 | Controller routing violations | 0 | 0 | | flow | |
-| Controller setup and hold slack | at least 0 | 0.42 ns and 0.18 ns | ss_n40C_1v40, ff_n40C_1v95 | flow | |
+| Controller setup and hold slack | at least 0 | 0.21 ns and 0.18 ns | ss_n40C_1v40 at maximum RC, ff_n40C_1v95 at minimum RC | flow | |
 
-The Python model's figures come from `make model-sweep` at commit 5cfc8ee, one run of the model
-testbench at each corner's own supply and temperature, and from the runs at 1.6 V and 42 C and at
-1.7 V and 20 C named in the Python model section of the documentation. They were not part of the CI
-run above.
+The model puts the replica's first passing code at 2 and keeps 3 at every corner, as the pulse
+testbench does; its figures and equations are in doc/model.rst. Each drawn block passes its own
+configuration in the same run: DRC in Magic and KLayout, LVS, and its testbench on the extraction at
+five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica, 399 um2; sumac_sense, 214 um2 a
+tile). The planted faults are a dummy gate tied low in the sense tile, a missing WBL via in the
+cell's script, a kept code without margin in the controller, and a WWLB pull-down left at minimum
+width in the row driver, which the model does not see and the write chain does. The crossings of
+process with supply and temperature, the drift of the trimmed pulse and the read yield under
+mismatch are in doc/crossings.rst. The datasheet is doc/datasheet.rst.
 
-| Row | Limit | Figure | Where | Bench | Blocks |
-|---|---|---|---|---|---|
-| Model's minimum passing pulse against the write chain | at most 15% | 6.4% (1.3% at sf) | fs | model | model and schematic |
-| The same inside the ranges (our own) | at most 15% | 7.9% | ss, 1.6 V, 42 C | model | model and schematic |
-| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 329 dB | ss, 1.4 V, 0 C | model | model |
-| Model's replica first passing and kept code | | 2 and 3 | every corner | model | model |
-
-Each drawn block passes its own configuration in the same run: DRC in Magic and KLayout, LVS, and
-its testbench on the extraction at five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica,
-399 um2; sumac_sense, 214 um2 a tile). The planted faults (a dummy gate tied low in the sense tile,
-a missing WBL via in the cell's script, a kept code without margin in the controller) are each
-caught. The fourth, the WWLB driver's pull-down left at minimum width, came later: on a copy at tt
-it takes the model's pulse error to 27.3% and fails model_pulse, and it has not run in CI. The
-crossings of process with supply and temperature, the drift of the trimmed pulse and the read yield
-under mismatch are in doc/crossings.rst.
-
-The macro testbench carries the routed controller as the kit's standard-cell transistors at tt and
-ff, typed out from the flow's final netlist with its routed wire capacitance, and keeps the controller
-in d_cosim at ss, sf and fs. The supply-current, controller and standby rows above come from runs of
-`signoff sim signoff/sumac.toml macro` at tt and ff on commit 6a4c255, which gave no bit errors and
-32 calibration cycles at both corners. The kit's cell netlists give no junction areas, so the
-controller's figure leaves out its junction charge.
-Rows that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
+The kit's cell netlists give no junction areas, so the controller's figure leaves out its junction
+charge. Rows that are not met, and parts that are not built, are listed in signoff/pending, which CI
+prints.
 
 ## Build and test
 
@@ -113,6 +106,8 @@ make read-yield   # one column under mismatch at ss and sf, outside CI
 make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
 make model        # the Python model fitted at one corner (CORNER=tt), about 5 CPU-minutes
 make model-sweep  # the model at all five corners, and its curves in doc/model_sweep.csv
+make results      # the last sign-off run's figures into doc/results.csv (COMMIT, CI_MINUTES)
+make datasheet    # the datasheet's curves and corner table from those two files (needs matplotlib)
 make layout-png   # the layout pictures in doc/
 ```
 
