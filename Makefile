@@ -159,7 +159,9 @@ test: all check
 	signoff run signoff/sumac_array.toml
 	signoff run signoff/sumac_replica.toml
 	signoff run signoff/sumac_sense.toml
-	signoff run signoff/sumac.toml
+	# Six jobs at most: the macro testbench takes about 3.5 GB a corner and the access testbench 2.9 GB,
+	# and with eight jobs five macro corners and three access corners outgrew a machine of 23 GB.
+	signoff run -j 6 signoff/sumac.toml
 
 clean:
 	rm -rf $(BUILD)

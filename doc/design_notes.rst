@@ -42,9 +42,14 @@ device carries its own model card, so a deck's memory grows with its transistors
 testbench takes about 3.5 GB with the routed controller, the access testbench 2.9 GB with the
 extracted array and tiles, and the msbwrite and cell testbenches 0.16 and 0.1 GB. The run had
 started the five macro corners and three access corners together, about 26 GB on a machine of
-23 GB. The previous CI run, with the controller in d_cosim, had just fitted. The access bench is now
-listed after the smaller benches, so it runs once the macro corners are done, and the five macro
-corners run beside benches of a few hundred MB.
+23 GB. The previous CI run, with the controller in d_cosim, had just fitted. Listing the access bench
+last in the configuration did not help: signoff still started the access corners right after the
+macro corners (in both runs the order matches that of the rows in the included limits file, where
+read_access follows the macro's first rows), and a second CI run on a clean clone, started while the
+first run's last fault was still simulating, lost the macro testbench at tt and ff the same way. ``make test`` now
+runs the macro's configuration with six jobs, so at most the five macro corners and one access
+corner (about 19 GB) run together. This makes CI longer (about two hours estimated from the CPU time
+of the first run, not measured).
 
 *XSPICE and trtol.* With the controller in d_cosim, ngspice lowers trtol from 7 to 1 for the whole
 circuit as soon as any XSPICE device is present. The whole macro bench then had not finished after
