@@ -36,9 +36,9 @@ Every figure below comes from one CI run of `make test` on a clean clone of comm
 where a row names another run. In that run the macro testbench at ff was killed one minute in for
 lack of memory, because the access testbench ran beside the five macro corners; its figures at ff
 come from a run of `signoff sim signoff/sumac.toml macro --corner ff` on commit 6a4c255, with the
-same circuit and controller netlist, which gave 0 bit errors and code 3. The access bench now runs
-after the small benches (design notes, Out of memory in CI), and CI was not rerun whole on that
-change. The access and macro testbenches simulate Magic's capacitance extraction of the drawn
+same circuit and controller netlist, which gave 0 bit errors and code 3. The macro configuration now
+runs with six jobs so that the macro and access corners fit in memory (design notes, Out of memory in
+CI), and CI was not rerun whole on that change. The access and macro testbenches simulate Magic's capacitance extraction of the drawn
 array, replica column and sense tiles, and the offset testbench the extracted sense tile; every
 other block is simulated from its schematic, with the extracted wordline and bitline loads where the
 testbench carries them. The macro testbench carries the routed controller as the kit's
