@@ -28,6 +28,10 @@ the CI run on a clean clone of commit 18d78e3 took 85.5 minutes on 8 cores (607 
 the 30 minutes aimed at. The macro testbench takes about 33 minutes a corner, and the 1000 offset
 runs, the 600 MSB-write samples and the 200 cell samples take most of the rest. The drift testbench
 (8 minutes a corner) was scheduled last and added about 10 minutes of wall time on its own.
+With the routed controller in the macro testbench at tt and ff, the latch testbench, the flow in the
+build and the model testbench at nine points with its planted fault, the CI run of commit 50243da
+took 100 minutes (spec 80 minutes, faults 15 minutes), with the macro testbench at tt taking
+52 CPU-minutes.
 
 *Routed controller.* With the routed controller in place of d_cosim, the macro testbench took 48.4
 CPU-minutes at tt and 44.9 at ff (ngspice on one thread, on a machine shared with other runs), against

@@ -32,7 +32,8 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from one CI run of `make test` on a clean clone of commit 50243da, except
+Every figure below comes from one CI run of `make test` on a clean clone of commit 50243da (100
+minutes on 8 cores), except
 where a row names another run. In that run the macro testbench at ff was killed one minute in for
 lack of memory, because the access testbench ran beside the five macro corners; its figures at ff
 come from a run of `signoff sim signoff/sumac.toml macro --corner ff` on commit 6a4c255, with the
