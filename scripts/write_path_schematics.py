@@ -105,9 +105,9 @@ def rowdriver():
 def writedriver():
     ports = [('D', 'ipin'), ('WEN', 'ipin'), ('WBL', 'opin'), ('VDD', 'iopin'), ('VSS', 'iopin')]
     s = Sheet('Write driver: WBL = D & WEN', ports)
-    s.group('NAND, WEN nearest the output', [('p', 'DN', 'WEN', 'VDD', 1.0, 0.15), ('p', 'DN', 'D', 'VDD', 1.0, 0.15),
-                                             ('n', 'DN', 'WEN', 'S1', 1.5, 0.15), ('n', 'S1', 'D', 'VSS', 1.5, 0.15)], 2)
-    s.group('WBL driver: 16 b7 write gates and 8 fF\nwithin 0.7 ns of WEN at ss, and holds WBL\nwhile the cells draw charge', inverter('DN', 'WBL', 6, 3), 2)
+    s.group('NAND, WEN nearest the output', [('p', 'DN', 'WEN', 'VDD', 0.5, 0.15), ('p', 'DN', 'D', 'VDD', 0.5, 0.15),
+                                             ('n', 'DN', 'WEN', 'S1', 0.75, 0.15), ('n', 'S1', 'D', 'VSS', 0.75, 0.15)], 2)
+    s.group('WBL driver: 16 b7 write gates and 8 fF\nwithin 0.7 ns of WEN at ss, and holds WBL\nwhile the cells draw charge; half the\nfirst cut, for its drain and gate charge', inverter('DN', 'WBL', 3, 1.5), 2)
     return {'sumac_writedriver.sch': s.text(), 'sumac_writedriver.sym': symbol(ports)}
 
 
