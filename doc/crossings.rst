@@ -11,8 +11,8 @@ because it is trimmed once at start-up and the die may warm up afterwards. Last,
 run under mismatch. Of these, only the drift testbench is in CI (rows drift_margin and drift_write at
 ss and sf), and none of the runs changed a circuit.
 
-Every figure on this page was simulated on the design at commit 81bd22b (the later commits of this
-branch add only testbenches and this page). Where a bench includes sumac_array, sumac_replica or
+Every figure on this page was simulated on the design at commit 81bd22b (the later commits of that
+branch add only testbenches and this page), except the macro table, which names its own commit. Where a bench includes sumac_array, sumac_replica or
 sumac_sense, it simulates Magic's capacitance extraction of the drawn block, and every other block is
 simulated from its schematic with the wire loads that the bench carries. Each table says which
 blocks were extracted.
@@ -25,9 +25,9 @@ Each bench ran once at each crossing, without mismatch, for example::
    signoff sim signoff/sumac.toml access --corner ss --samples 0 --at vdd=1.4 --at temp=85 --out build/cross/access_ss_1.4_85
 
 Each figure is judged against the limit of the row that uses it. Where a row holds only at some
-corners or over mismatch samples, the text under its table says so. The macro testbench was not run
-at the crossings, because it takes about 35 minutes a run, so the checkerboard, calibration and
-supply-current rows have no crossing figure. CPU times include signoff's own work and extraction.
+corners or over mismatch samples, the text under its table says so. The macro testbench ran at the
+crossings later, on another commit, and has its own table at the end of this section. CPU times
+include signoff's own work and extraction.
 
 Read access, from the access bench of ``signoff/sumac.toml`` with the extracted array, replica
 column and sense tiles:
@@ -371,6 +371,71 @@ Block configurations, each block's own bench on its extracted netlist, from
      - 71, 5 and 22 s
      - 68, 7 and 17 s
      - 
+
+The whole macro, from the macro testbench of ``signoff/sumac.toml`` (calibration, checkerboard and
+inverse over all 256 bits, alternating reads and writes, then the clock stopped), on commit 069e878,
+which has the half-size write driver (design notes, Supply current) and not yet the high-threshold
+WWL pull-up. The array, replica column and sense tiles are extracted. At ff the controller is the
+routed netlist as standard-cell transistors, and at ss it runs in d_cosim with a stand-in output
+stage, as in CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss, 1.4 V, 85 C
+     - ff, 1.4 V, 85 C
+     - ff, 1.8 V, 0 C
+     - Result
+   * - bit_errors (checkerboard, at most 0)
+     - 0
+     - 0
+     - 0
+     - met
+   * - calibration_cycles (calibration_cycles, at most 128)
+     - 22
+     - 32
+     - 32
+     - met
+   * - calibration_fail (calibration_fail, at most 0)
+     - 0
+     - 0
+     - 0
+     - met
+   * - code (no row)
+     - 2
+     - 3
+     - 3
+     - 
+   * - idd_ua (supply_current, at most 150, held at tt only)
+     - 121.3
+     - 133.5
+     - 161.2
+     - 
+   * - core_idd_ua (core_supply_current, at most 115, held at tt only)
+     - 120.8
+     - 130.7
+     - 157.5
+     - 
+   * - controller_idd_ua (controller_supply_current, at most 15, held at tt only)
+     - 0.51 (stand-in stage)
+     - 2.82
+     - 3.75
+     - 
+   * - standby_ua (standby_current, stretch, held at ff, 1.8 V, 85 C)
+     - 0.31
+     - 10.0
+     - 0.44
+     - 
+   * - CPU time
+     - 17.8 min
+     - 24.4 min
+     - 27.8 min
+     - 
+
+The function and calibration rows hold at all three crossings. The supply rows are held at tt only,
+and the figures above are given for reference. At ff and 1.8 V the colder die draws about the
+same as tt (161.2 against 161.8 uA on the same commit).
 
 Write pulse drift
 -----------------

@@ -365,8 +365,30 @@ The row drivers leak 0.66 uA each. With the clock stopped, each driver holds abo
 6 um of nfet off, and 16 um of that is the WWL pull-up, sized for the far-end wordline edge and the
 WWL to WWLB skew (80 ps at ss against 100 ps). A high-threshold WWL pull-up would take roughly 6 uA
 off the standby figure, but it slows the very edge that the write edge ratio and the skew rows hold,
-so it needs the pulse testbench at every corner before it can go in. No device change was tried in
-this session, so the stretch row stays listed with its figure.
+so it needs the pulse testbench at every corner before it can go in.
+
+*High-threshold WWL pull-up.* The WWL pull-up is now a pfet_01v8_hvt of the same 16 um. The scratch
+split at ff, 1.8 V and 85 C (clock stopped after twelve accesses, current averaged over the last
+60 ns, gear, extracted blocks, half-size write driver in both runs) gave 10.6 uA for the core in
+place of 17.9 uA, and 3.3 uA for the row drivers in place of 10.6 uA. The pulse testbench met every
+row at all five corners with it. At ss the WWL to WWLB skew rose from 79 to 85 ps and b0's minimum
+passing pulse over the far-end edge fell from 6.1 to 4.5 (4.2 at ff, the lowest). The drift testbench
+gave a margin of 1.89 at ss and 1.81 at sf, and the MSB write testbench had no failure in 200 samples
+at sf and fs. The macro testbench on commit 1aed78e (``signoff sim signoff/sumac.toml macro``) gave
+15.2 uA of standby at ff, 1.8 V and 85 C, against 23.6 uA before, with 0 bit errors and code 3, and
+161.6 uA at tt. The stretch row's 5 uA is still three times away. What leaks now is mostly the other
+pull-ups that are off with the clock stopped: the write drivers' WBL pfets, the RWL pull-ups, the
+WWL taper's Y stage and the data latches' outputs, each 1 to 1.6 uA, and each sits in a path whose
+edge a binding row holds.
+
+The model's pulse error rose with this change, because the model adds the far-end edge to a cell
+fitted with a fixed edge, and the high-threshold pull-up gives a slower far-end edge (163 to 205 ps at
+ss) whose cost the model overstates. At ss the chain's b0 pulse stayed at 0.83 ns while the model's
+rose from 0.90 to 0.93 ns, so the error went from 8.4% (half-size write driver alone) to 11.7%,
+against 15%. The half-size write driver had already moved it from 2.9%, since the chain's b0 pulse
+fell from 0.88 to 0.83 ns while the model, fitted without a write driver, did not move; that cause
+is not traced further. The other corners stay within 6.5%, and the planted WWLB fault still gives 24
+to 30% at tt and ss.
 
 *With the routed controller.* The macro testbench now carries the routed controller as the kit's
 standard-cell transistors at tt and ff, on a supply of its own, in place of d_cosim and its stand-in
@@ -413,6 +435,58 @@ signoff) gave every device of the kit's cells a diffusion as wide as the device 
 each side, which overstates the inner nodes of stacks, where the diffusion is shared. It gave 4.25 uA
 for the controller, 163.9 uA for the core and no bit errors, so the junctions add about a fifth to the
 controller's current and the controller stays well within its 15 uA.
+
+*Write driver at half size.* The write driver was sized for the b7 column's bitline (16 b7 write gates
+and 8 fF), and its NAND for that driver. Both were halved: the NAND to 0.5 um pfets and 0.75 um nfets,
+and the WBL inverter from 6/3 to 3/1.5. That takes charge off DN, WEN and the data latches' outputs
+as well as the driver's own drains on WBL. A scratch supply split of the core alone (tt, extracted
+array, replica column and sense tiles, eight words written, then eight reads each followed by a write
+of the inverse, averaged over those 16 cycles, gear integration, a supply for every block and for every
+pull-up net inside the schematic blocks) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (uA)
+     - After (uA)
+   * - write drivers: WBL
+     - 24.2
+     - 23.2
+   * - write drivers: DN
+     - 5.7
+     - 2.8
+   * - timing: WEN
+     - 3.6
+     - 2.6
+   * - data latches
+     - 5.3
+     - 4.7
+   * - core in all
+     - 160.4
+     - 155.6
+
+With the change, ``signoff sim signoff/sumac.toml macro --corner tt`` (commit 069e878) gave 161.8 uA
+(core 158.2 uA, controller 3.65 uA), 0 bit errors and code 3, against 167.4 uA in the CI run of
+commit 50243da. The pulse testbench at all five corners met every row, and b7's minimum passing pulse
+over b0's rose from 0.47 to 0.52 at tt and ff, because b7 writes a 0 into a WBL that is held by a
+weaker nfet. The MSB write testbench at ss (200 samples) had no failure. This is the fourth attempt on
+the supply-current rows, and both stay open.
+
+*What is left.* In the same split the core's 155.6 uA divide as sense tiles 63.0, timing 27.8, write
+drivers 26.1, row drivers 12.4, array 9.0, pulse generator 8.9, input latches 6.1 and predecoders
+2.4 uA. Almost all of it is charge into loads that the function sets. The write bitlines carry the
+graded write gates' junctions of 16 rows. The timing block's largest nets (SAE 5.6, the latch clocks
+5.7, DRWL, PREB and REN about 2.3 each) run to 17 tiles, 16 row drivers or 26 latches. Each sense
+tile takes about 3.7 uA, of which its DOUT line, the bitline precharge and the SR latch are a little
+over half and the StrongARM's restore is the rest, with an input pair that the offset row holds at
+3 um2. The 115 uA of our own row would need about 40 uA more, which is more than the sense tiles'
+StrongARMs and the write bitlines could give together even at half their charge. Shared write-bitline
+diffusions between mirrored rows of the array would take an estimated 8 uA off the write bitlines,
+and gating the replica column's tile once calibration is done would take about 2 uA more, with a
+port from the controller that the core does not have yet. A StrongARM for every column is the
+specification's read scheme, so the core's row is out of reach with this cell and sense scheme. The
+specification's 150 uA is 12 uA away.
 
 Calibration logic
 -----------------

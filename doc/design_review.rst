@@ -77,7 +77,8 @@ No limit of the specification was eased for any of them.
      - pulse bench (row code_step at every corner). The warm-up crossing (calibrate at 0 C, write at
        85 C) is the drift bench, rows drift_margin and drift_write at ss and sf in CI. The crossings of
        process with supply and temperature were run once outside CI (Crossings, drift and read
-       yield); the macro bench is not run there and is listed.
+       yield), and the macro bench once at the three crossings on a later commit, which met the
+       function and calibration rows at each.
 
 Cases from the second review of the plan
 ----------------------------------------
