@@ -117,9 +117,10 @@ C {devices/lab_pin.sym} 2140 -130 0 1 {name=l70 lab=Z}
 C {devices/lab_pin.sym} 2140 -100 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 2140 -70 0 1 {name=l72 lab=VSS}
 
-T {WWL driver: 17 gate nfets and 11.1 fF,
-65 ps edges at tt, 120 ps at ss; n/p
-balanced so the pulse keeps its width} 2480 -380 0 0 0.3 0.3 {}
+T {WWL driver: 17 gate nfets and 11.1 fF; n/p
+balanced so the pulse keeps its width. The
+pull-up is high-threshold, since it is the
+largest device off in standby} 2480 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2520 -240 0 0 {name=M19 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -240 0 0 {name=l73 lab=Z}
 C {devices/lab_pin.sym} 2540 -270 0 1 {name=l74 lab=VDD}
