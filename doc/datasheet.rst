@@ -100,15 +100,13 @@ Electrical characteristics
 
 The table gives each figure at the five sign-off corners: tt (1.8 V, 27 C), ss (1.4 V, 0 C, high
 wire RC), ff (1.8 V, 85 C, low wire RC), sf and fs (1.4 V, 0 C). It is written by
-``scripts/datasheet.py`` from doc/results.csv, the figures of the CI run of commit 50243da on a
+``scripts/datasheet.py`` from doc/results.csv, the figures of the CI run of commit 36749a9 on a
 clean clone. The macro testbench carries the routed controller as standard-cell transistors at tt
 and ff and keeps it in d_cosim at ss, sf and fs, where the controller's current is that of the
 inverters that stand for its outputs. Supply current is averaged over alternating checkerboard
 reads and writes at 50 MHz, and standby is taken with the clock stopped. The specification holds the
-supply current at tt, where it is 167.4 uA (core 163.8 uA, controller 3.54 uA) against 150 uA and
-not met. In that CI run the macro testbench at ff was killed for lack of memory and gave no figure.
-A separate run at ff on commit 6a4c255, with the same circuit, gave 0 bit errors, 32 calibration
-cycles, code 3, 196.3 uA in operation and 23.6 uA in standby.
+supply current at tt, where it is 161.6 uA (core 157.9 uA, controller 3.65 uA) against 150 uA and
+not met.
 
 .. include:: datasheet_corners.rst
 
@@ -137,10 +135,12 @@ Curves
    CODE, from the model. Rates below 1e-30 are drawn at 1e-30, and PSNR above 200 dB at 200 dB.
 
 The curves from the model come from ``make model-sweep`` (doc/model_sweep.csv, whose first line
-names the run), one run of the model testbench at each corner. At every corner the model puts the
-replica's first passing code at 2 and keeps code 3, and its minimum passing pulse of the far-end b0
-replica is within 6.4% of the transistor write chain's. The grading shows in the BER: at the kept
-code a failed write is most likely on b0, and b4 to b7 lie below 1e-30 at every corner. PSNR figures
+names the run), one run of the model testbench at each corner. The model puts the replica's first
+passing code at 2 and keeps code 3 at ss, sf and fs, and at 3 and 4 at tt and ff, where code 2's
+far-end pulse falls 2 to 3% short of the model's b0 minimum while the pulse testbench's replica
+still passes at code 2. Its minimum passing pulse of the far-end b0 replica is within 11.7% (ss) of
+the transistor write chain's. The grading shows in the BER: at the kept
+code a failed write is most likely on b0, and b4 to b7 lie below 1e-24 at every corner. PSNR figures
 of hundreds of dB only say that no bit is expected to fail over the images written; the model's
 mismatch spreads come from a few samples a bit position, so its tails are rough (Python model
 section of the documentation).

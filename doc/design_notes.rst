@@ -31,7 +31,13 @@ runs, the 600 MSB-write samples and the 200 cell samples take most of the rest. 
 With the routed controller in the macro testbench at tt and ff, the latch testbench, the flow in the
 build and the model testbench at nine points with its planted fault, the CI run of commit 50243da
 took 100 minutes (spec 80 minutes, faults 15 minutes), with the macro testbench at tt taking
-52 CPU-minutes.
+52 CPU-minutes. The landing run of commit ffd4e75, with the macro's configuration at six jobs, took
+120 minutes. The CI run of commit 36749a9 on a clean clone, with six jobs and the half-size write
+driver and high-threshold WWL pull-up in, took 50 minutes (3016 s; the macro's configuration 44
+minutes of it, faults 4 minutes). Its macro testbench took 26.1 CPU-minutes at tt and 24.5 at ff
+with the routed controller and 17 to 19 at ss, sf and fs. We have not traced why the routed corners
+took twice as long in the earlier runs. Those runs shared the machine with other simulations, and
+the circuit changes of this run take no devices out.
 
 *Routed controller.* With the routed controller in place of d_cosim, the macro testbench took 48.4
 CPU-minutes at tt and 44.9 at ff (ngspice on one thread, on a machine shared with other runs), against
@@ -52,8 +58,8 @@ macro corners (in both runs the order matches that of the rows in the included l
 read_access follows the macro's first rows), and a second CI run on a clean clone, started while the
 first run's last fault was still simulating, lost the macro testbench at tt and ff the same way. ``make test`` now
 runs the macro's configuration with six jobs, so at most the five macro corners and one access
-corner (about 19 GB) run together. This makes CI longer (about two hours estimated from the CPU time
-of the first run, not measured).
+corner (about 19 GB) run together. The landing run with this change took 120 minutes, and the
+CI run of commit 36749a9 50 minutes, with no run killed.
 
 *XSPICE and trtol.* With the controller in d_cosim, ngspice lowers trtol from 7 to 1 for the whole
 circuit as soon as any XSPICE device is present. The whole macro bench then had not finished after
@@ -388,7 +394,9 @@ rose from 0.90 to 0.93 ns, so the error went from 8.4% (half-size write driver a
 against 15%. The half-size write driver had already moved it from 2.9%, since the chain's b0 pulse
 fell from 0.88 to 0.83 ns while the model, fitted without a write driver, did not move; that cause
 is not traced further. The other corners stay within 6.5%, and the planted WWLB fault still gives 24
-to 30% at tt and ss.
+to 30% at tt and ss. The model's replica now first passes at code 3 at tt and ff, one code later than
+the pulse testbench's, because code 2's far-end pulse falls 2 to 3% short of the model's b0 minimum
+there. The controller's testbench takes its codes from the recorded sweep and was updated to match.
 
 *With the routed controller.* The macro testbench now carries the routed controller as the kit's
 standard-cell transistors at tt and ff, on a supply of its own, in place of d_cosim and its stand-in

@@ -105,10 +105,9 @@ Results
 -------
 
 The figures below come from the model, except the write chain's column, which is a transistor
-figure (schematic write path and cells, extracted sense tile). Each line is one run of the model
-testbench: ``make model-sweep`` at commit 5cfc8ee for the five corners (``signoff sim
-bench/model.toml model --corner C``), and ``signoff sim signoff/sumac.toml model --corner C --at
-vdd=V --at temp=T`` at the same commit for the points inside the ranges.
+figure (schematic write path and cells, extracted sense tile). Each line is the model testbench of
+the CI run of commit 36749a9 (``signoff run signoff/sumac.toml``), at the five corners and at the
+points inside the ranges.
 
 .. list-table::
    :header-rows: 1
@@ -121,77 +120,83 @@ vdd=V --at temp=T`` at the same commit for the points inside the ranges.
      - PSNR at the kept code (dB)
      - BER of b0 at the kept code
    * - tt, 1.8 V, 27 C
-     - 0.418
-     - 0.410
-     - 1.8
-     - 2, 3
-     - 209
-     - 8.0e-17
+     - 0.419
+     - 0.419
+     - 0.2
+     - 3, 4
+     - 535
+     - 1.8e-49
    * - ss, 1.4 V, 0 C
-     - 0.904
-     - 0.878
-     - 2.9
+     - 0.928
+     - 0.831
+     - 11.7
      - 2, 3
-     - 329
-     - 7.2e-29
+     - 219
+     - 7.7e-18
    * - ff, 1.8 V, 85 C
      - 0.366
-     - 0.374
-     - 2.0
-     - 2, 3
-     - 167
-     - 1.4e-12
-   * - sf, 1.4 V, 0 C
-     - 0.898
-     - 0.910
-     - 1.3
-     - 2, 3
-     - 156
-     - 1.6e-11
-   * - fs, 1.4 V, 0 C
-     - 0.618
-     - 0.581
-     - 6.4
-     - 2, 3
-     - 389
-     - 8.4e-35
-   * - tt, 1.6 V, 42 C
-     - 0.511
-     - 0.501
-     - 2.0
-     - 2, 3
-     - 278
-     - 9.8e-24
-   * - ss, 1.6 V, 42 C
-     - 0.606
-     - 0.562
-     - 7.9
-     - 2, 3
-     - 291
-     - 5.4e-25
-   * - sf, 1.7 V, 20 C
-     - 0.515
-     - 0.482
-     - 6.8
+     - 0.371
+     - 1.2
      - 3, 4
-     - 383
-     - 3.3e-34
-   * - fs, 1.7 V, 20 C
-     - 0.429
-     - 0.433
-     - 1.0
+     - 200
+     - 6.3e-16
+   * - sf, 1.4 V, 0 C
+     - 0.902
+     - 0.874
+     - 3.1
      - 2, 3
-     - 281
-     - 4.6e-24
+     - 146
+     - 1.8e-10
+   * - fs, 1.4 V, 0 C
+     - 0.623
+     - 0.585
+     - 6.5
+     - 2, 3
+     - 726
+     - 1.5e-68
+   * - tt, 1.6 V, 42 C
+     - 0.515
+     - 0.493
+     - 4.4
+     - 2, 3
+     - 191
+     - 4.5e-15
+   * - ss, 1.6 V, 42 C
+     - 0.613
+     - 0.586
+     - 4.6
+     - 2, 3
+     - 208
+     - 9.0e-17
+   * - sf, 1.7 V, 20 C
+     - 0.514
+     - 0.497
+     - 3.5
+     - 3, 4
+     - 275
+     - 2.1e-23
+   * - fs, 1.7 V, 20 C
+     - 0.431
+     - 0.436
+     - 1.2
+     - 2, 3
+     - 439
+     - 7.7e-40
 
-The model's replica first passes at code 2 and keeps code 3 at every corner, as the pulse
-testbench's replica does (sf at 1.7 V and 20 C first passes at code 3). The calibration testbench of the controller takes these codes from the
-recorded sweep.
+At ss, sf and fs and inside the ranges at tt, ss and fs the model's replica first passes at code 2 and
+keeps code 3, as the pulse testbench's replica does. At tt and ff, and at sf with 1.7 V and 20 C, it
+first passes one code later. Code 2's far-end pulse is 0.405 ns at tt and 0.358 ns at ff, 3% and 2%
+short of the model's b0 minimum, while the pulse testbench's replica passes at code 2 there and the
+macro keeps code 3. This moved with the half-size write driver and the high-threshold WWL pull-up,
+before which the model gave 2 and 3 at every corner. The error is largest at ss, where the model adds
+the slower far-end edge of the high-threshold pull-up (205 ps) to a cell fitted with a fixed edge
+and overstates its cost (design notes, High-threshold WWL pull-up). The calibration testbench of the
+controller takes the first passing codes from the recorded sweep.
 
 At the kept code the write failures are far below the sense errors for every bit position but b0,
-so the PSNR stays above 150 dB at every corner. At tt, 1.4 V and 0 C it falls to 43 dB at code 1 and
-27 dB at code 0, where b0 to b3 fail every write that changes them (a bit error rate of 0.5). The
-offset spread from four tiles is 5.9 to 8.8 mV and the noise estimate 1.4 to 7.9 mV, except
+so the PSNR stays above 140 dB at every corner. In the sweep at tt, 1.4 V and 0 C it falls to 38 dB
+at code 1 and 20 dB at code 0, where the low bit positions fail most writes that change them. The
+offset spread from four tiles is 5.9 to 8.3 mV and the noise estimate 1.9 to 7.9 mV, except
 19.5 mV at sf, 1.4 V and 0 C, where the SAE level that the noise point picks leaves the input pair
 with little gain. The spreads of mu_b come from four samples a bit position and s_k from three
 copies, so the failure probabilities far in the tails are rough; the pulse comparison uses only the
@@ -201,7 +206,8 @@ With the planted fault ``wwlb_pulldown_minimum`` applied to a copy of the projec
 5cfc8ee, ``signoff sim bench/model.toml model --corner tt`` gives 27.3% (model 0.418 ns, write
 chain 0.574 ns), and the row model_pulse fails. The write chain then needs a longer pulse to write
 1, which the model does not see. That run took 337 s of CPU, because the reference also bisects the
-write of 1.
+write of 1. On commit 1aed78e, with the half-size write driver and the high-threshold WWL pull-up,
+the same fault gives 24.5% at tt and 30.1% at ss.
 
 Curves for the datasheet are in ``doc/model_sweep.csv``, written by ``make model-sweep`` from one
 run of the model testbench at each corner's own supply and temperature: the pulse, the first passing

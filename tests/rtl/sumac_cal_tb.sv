@@ -10,9 +10,9 @@ module sumac_cal_tb;
 
   // Replica's first passing code at each corner's own supply and temperature, from the model's
   // recorded sweep (doc/model_sweep.csv, written by make model-sweep)
-  localparam int MODEL_TT = 2;
+  localparam int MODEL_TT = 3;
   localparam int MODEL_SS = 2;
-  localparam int MODEL_FF = 2;
+  localparam int MODEL_FF = 3;
   localparam int MODEL_SF = 2;
   localparam int MODEL_FS = 2;
 

@@ -32,15 +32,10 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from one CI run of `make test` on a clean clone of commit 50243da (100
-minutes on 8 cores), except
-where a row names another run. In that run the macro testbench at ff was killed one minute in for
-lack of memory, because the access testbench ran beside the five macro corners; its figures at ff
-come from a run of `signoff sim signoff/sumac.toml macro --corner ff` on commit 6a4c255, with the
-same circuit and controller netlist, which gave 0 bit errors and code 3. The macro configuration now
-runs with six jobs so that the macro and access corners fit in memory (design notes, Out of memory in
-CI), and CI was not rerun whole on that change. The access and macro testbenches simulate Magic's capacitance extraction of the drawn
-array, replica column and sense tiles, and the offset testbench the extracted sense tile; every
+Every figure below comes from one CI run of `make test` on a clean clone of commit 36749a9 (50
+minutes on 8 cores). Later commits change only documents, a note in the row driver's schematic and
+the context lines of a planted fault's patch, and the netlists are the same. The access and macro
+testbenches simulate Magic's capacitance extraction of the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile; every
 other block is simulated from its schematic, with the extracted wordline and bitline loads where the
 testbench carries them. The macro testbench carries the routed controller as the kit's
 standard-cell transistors at tt and ff, and keeps it in d_cosim at ss, sf and fs. Where a row is held
@@ -52,35 +47,36 @@ at several corners, the worst is given.
 | Calibration cycles from reset | at most 128 | 22 to 32 | every corner | macro | extracted |
 | Calibration fail flag | 0 | 0 | every corner | macro | extracted |
 | Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro | extracted |
-| Supply current, alternating reads and writes | at most 150 uA | 167.4 uA, not met | tt | macro | extracted, routed controller |
-| Core supply current (our own) | at most 115 uA | 163.8 uA, not met | tt | macro | extracted |
-| Controller supply current (our own) | at most 15 uA | 3.54 uA | tt | macro | routed controller |
-| Standby current (stretch row) | at most 5 uA | 23.6 uA, not met (run of 6a4c255) | ff, 1.8 V, 85 C | macro | extracted, routed controller |
-| Read access, CLK to DOUT | at most 8 ns | 3.52 ns (1.59 ns at tt) | ss | access | extracted |
+| Supply current, alternating reads and writes | at most 150 uA | 161.6 uA, not met | tt | macro | extracted, routed controller |
+| Core supply current (our own) | at most 115 uA | 157.9 uA, not met | tt | macro | extracted |
+| Controller supply current (our own) | at most 15 uA | 3.65 uA | tt | macro | routed controller |
+| Standby current (stretch row) | at most 5 uA | 15.2 uA, not met | ff, 1.8 V, 85 C | macro | extracted, routed controller |
+| Read access, CLK to DOUT | at most 8 ns | 3.52 ns (1.56 ns at tt) | ss | access | extracted |
 | RBL and DRBL apart at sense enable, stored 1 and 0 | at least 150 mV | 704 mV and 183 mV | fs | access | extracted |
 | DRBL slope over a stored 1's RBL slope (our own) | 0.45 to 0.55 | 0.36 to 0.54, not met at fs and ss | fs | access | extracted |
 | Sense offset sigma, 200 samples | at most 8 mV | 5.6 mV | ff, 1.4 V | saoffset | extracted tile |
 | MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite | schematic |
 | Replica's first passing code | at most 6 | 2 | every corner | pulse | schematic |
-| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.45 | ff | pulse | schematic |
-| Kept margin after warming from 0 to 85 C | at least 1.3 | 1.78 | sf | drift | schematic |
-| Smallest code step | at least 1.3 | 1.36 | sf | pulse | schematic |
-| b0's minimum pulse over the far-end wordline edge | at least 3 | 4.71 | fs | pulse | schematic |
-| b7's minimum pulse over b0's | at most 0.6 | 0.48 | ff | pulse | schematic |
-| WWL to WWLB skew | at most 100 ps | 80 ps | ss | pulse | schematic |
+| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.43 | ff | pulse | schematic |
+| Kept margin after warming from 0 to 85 C | at least 1.3 | 1.81 | sf | drift | schematic |
+| Smallest code step | at least 1.3 | 1.37 | tt | pulse | schematic |
+| b0's minimum pulse over the far-end wordline edge | at least 3 | 4.20 | ff | pulse | schematic |
+| b7's minimum pulse over b0's | at most 0.6 | 0.49 | ff | pulse | schematic |
+| WWL to WWLB skew | at most 100 ps | 85 ps | ss | pulse | schematic |
 | Cell read bump | at most 150 mV | 126 mV | ff | cell | schematic |
 | Cell read current, mean less 3 sigma, 200 samples | at least 10 uA | 38.1 uA | ss | cell | schematic |
-| Model's minimum passing pulse against the write chain | at most 15% | 6.4% | fs | model | model and schematic |
-| The same inside the ranges (our own) | at most 15% | 7.9% | ss, 1.6 V, 42 C | model | model and schematic |
-| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 329 dB | ss, 1.4 V, 0 C | model | model |
+| Model's minimum passing pulse against the write chain | at most 15% | 11.7% | ss | model | model and schematic |
+| The same inside the ranges (our own) | at most 15% | 4.6% | ss, 1.6 V, 42 C | model | model and schematic |
+| Model PSNR at the calibrated code (stretch row) | at least 38 dB | 219 dB | ss, 1.4 V, 0 C | model | model |
 | Input latch setup and hold (our own) | at most 0.5 and 0.1 ns | 0.40 ns and 0.001 ns | ss, ff | latch | schematic |
 | Calibration logic testbench failures | 0 | 0 | | rtl | |
 | Reset test, unknown outputs | 0 | 0 | | rtl | |
 | Controller routing violations | 0 | 0 | | flow | |
 | Controller setup and hold slack | at least 0 | 0.21 ns and 0.18 ns | ss_n40C_1v40 at maximum RC, ff_n40C_1v95 at minimum RC | flow | |
 
-The model puts the replica's first passing code at 2 and keeps 3 at every corner, as the pulse
-testbench does; its figures and equations are in doc/model.rst. Each drawn block passes its own
+The model puts the replica's first passing code at 2 and keeps 3 at ss, sf and fs, as the pulse
+testbench does, and one code later at tt and ff, where code 2's far-end pulse falls 2 to 3% short of
+the model's b0 minimum; its figures and equations are in doc/model.rst. Each drawn block passes its own
 configuration in the same run: DRC in Magic and KLayout, LVS, and its testbench on the extraction at
 five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica, 399 um2; sumac_sense, 214 um2 a
 tile). The planted faults are a dummy gate tied low in the sense tile, a missing WBL via in the
@@ -101,7 +97,7 @@ sign-off tool that judges the design against its locked limits. The last line of
 its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make macro        # the whole macro at the typical corner with the routed controller, about 50 minutes
+make macro        # the whole macro at the typical corner with the routed controller, about 26 CPU-minutes
 make test         # the project's own tests, then signoff run on every configuration in signoff/
 make read-yield   # one column under mismatch at ss and sf, outside CI
 make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
