@@ -382,10 +382,11 @@ passing pulse over the far-end edge fell from 6.1 to 4.5 (4.2 at ff, the lowest)
 gave a margin of 1.89 at ss and 1.81 at sf, and the MSB write testbench had no failure in 200 samples
 at sf and fs. The macro testbench on commit 1aed78e (``signoff sim signoff/sumac.toml macro``) gave
 15.2 uA of standby at ff, 1.8 V and 85 C, against 23.6 uA before, with 0 bit errors and code 3, and
-161.6 uA at tt. The stretch row's 5 uA is still three times away. What leaks now is mostly the other
-pull-ups that are off with the clock stopped: the write drivers' WBL pfets, the RWL pull-ups, the
-WWL taper's Y stage and the data latches' outputs, each 1 to 1.6 uA, and each sits in a path whose
-edge a binding row holds.
+161.6 uA at tt. The stretch row's 5 uA is still three times away. Half of what leaks now goes through
+other pull-ups that are off with the clock stopped: the write drivers' WBL pfets, the RWL pull-ups,
+the WWL taper's Y stage and the data latches' outputs, each 1 to 1.6 uA, and each sits in a path
+whose edge a binding row holds. The array (1.5 uA) and the sense tiles (1.2 uA) take most of the
+rest.
 
 The model's pulse error rose with this change, because the model adds the far-end edge to a cell
 fitted with a fixed edge, and the high-threshold pull-up gives a slower far-end edge (163 to 205 ps at
@@ -486,11 +487,12 @@ drivers 26.1, row drivers 12.4, array 9.0, pulse generator 8.9, input latches 6.
 2.4 uA. Almost all of it is charge into loads that the function sets. The write bitlines carry the
 graded write gates' junctions of 16 rows. The timing block's largest nets (SAE 5.6, the latch clocks
 5.7, DRWL, PREB and REN about 2.3 each) run to 17 tiles, 16 row drivers or 26 latches. Each sense
-tile takes about 3.7 uA, of which its DOUT line, the bitline precharge and the SR latch are a little
-over half and the StrongARM's restore is the rest, with an input pair that the offset row holds at
-3 um2. The 115 uA of our own row would need about 40 uA more, which is more than the sense tiles'
-StrongARMs and the write bitlines could give together even at half their charge. Shared write-bitline
-diffusions between mirrored rows of the array would take an estimated 8 uA off the write bitlines,
+tile takes about 3.7 uA. In a split with the tile's schematic (3.0 uA a tile) the StrongARM's restore
+of its outputs and inner nodes took about half, and the bitline precharge, the SR latch and the DOUT
+line the rest, and the offset row holds the StrongARM's input pair at 3 um2. The 115 uA of our own row would need about 40 uA more, which is more than the sense tiles'
+StrongARMs and the write bitlines could give together even at half their charge. A cell redrawn with its
+write-bitline diffusions at the row edge, shared between mirrored rows, would take roughly 8 uA off
+the write bitlines (the drawn cell has them in its middle, between the write nfet and pfet),
 and gating the replica column's tile once calibration is done would take about 2 uA more, with a
 port from the controller that the core does not have yet. A StrongARM for every column is the
 specification's read scheme, so the core's row is out of reach with this cell and sense scheme. The
