@@ -48,8 +48,8 @@ class Sheet:
         return "\n".join(self.lines) + "\n"
 
 
-def inverter(a, y, wp, wn, l=0.15):
-    return [('p', y, a, 'VDD', wp, l), ('n', y, a, 'VSS', wn, l)]
+def inverter(a, y, wp, wn, l=0.15, pullup='p'):
+    return [(pullup, y, a, 'VDD', wp, l), ('n', y, a, 'VSS', wn, l)]
 
 
 def nand3(a, b, c, y, wp, wn, stem, wpa=None):
@@ -96,7 +96,7 @@ def rowdriver():
     s.group('RWL driver, 17 read gates\nand 11.1 fF', inverter('RB', 'RWL', 3, 1.5), 2)
     s.group('write NAND: the WPULSE pfet is doubled\nso that the pulse end is not late', nand3('WPULSE', 'PH', 'PL', 'X', 1.0, 1.5, 'WS', wpa=2.0), 3)
     s.group('WWL taper', inverter('X', 'Y', 2, 1) + inverter('Y', 'Z', 5, 2), 2)
-    s.group('WWL driver: 17 gate nfets and 11.1 fF; n/p\nbalanced so the pulse keeps its width. The\npull-up is high-threshold, since it is the\nlargest device off in standby', [('ph', 'WWL', 'Z', 'VDD', 16, 0.15), ('n', 'WWL', 'Z', 'VSS', 6, 0.15)], 2)
+    s.group('WWL driver: 17 gate nfets and 11.1 fF; n/p\nbalanced so the pulse keeps its width. The\npull-up is high-threshold, since it is the\nlargest device off in standby', inverter('Z', 'WWL', 16, 6, pullup='ph'), 2)
     s.group('WWLB path: one stage shorter, so its first\ninverter is small to match the WWL delay', inverter('X', 'G', 1.2, 0.6), 2)
     s.group('WWLB driver: 17 gate pfets\nand 11.1 fF', inverter('G', 'WWLB', 6, 4), 2)
     return {'sumac_rowdriver.sch': s.text(), 'sumac_rowdriver.sym': symbol(ports)}
