@@ -399,6 +399,12 @@ to 30% at tt and ss. The model's replica now first passes at code 3 at tt and ff
 the pulse testbench's, because code 2's far-end pulse falls 2 to 3% short of the model's b0 minimum
 there. The controller's testbench takes its codes from the recorded sweep and was updated to match.
 
+*Fault patch out of date.* The planted fault wwlb_pulldown_minimum is a patch of the row driver's
+script, and its context holds the WWL driver's line. Once the pull-up changed, the patch no longer
+applied, and the faults check would have failed for that reason alone. The patch was written again
+against the new script, and in a patched copy the model testbench at tt still gave 24.5%, so the
+fault is caught as before.
+
 *With the routed controller.* The macro testbench now carries the routed controller as the kit's
 standard-cell transistors at tt and ff, on a supply of its own, in place of d_cosim and its stand-in
 output stage. Its netlist is typed out from the flow's final netlist by scripts/controller_spice.py,
