@@ -44,6 +44,10 @@ Cdrbl drbl 0 1.5f
 Xsense rbl drbl drwl preb sae dout vdd 0 sumac_sense
 Cdout dout 0 20f
 
+* The SR latch starts with DOUT low, so the first bracket must drive it high. Left to the
+* operating point, it sometimes sat between its states at ff and kicked DRBL while it settled.
+.ic v(xsense.q)=0 v(xsense.qb)={vdd}
+
 * Bitline start. The operating point ties each bitline to its start source through 1 kH, a
 * short at DC. In the 6 ns of a transient the inductor's current moves by about 1 pA, under
 * 1 uV on a bitline, so the bitlines float as they did from .ic. alter then sets the
