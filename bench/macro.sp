@@ -44,19 +44,37 @@ Ccal_fail cal_fail 0 5f
 .csparam t_alternate_end={t_alternate_end}
 .csparam t_standby={t_standby}
 .csparam t_end={t_end}
+.csparam program_start={program_start}
 
 .control
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) i(vdd) i(vdd_ctrl)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(ce) i(vdd) i(vdd_ctrl)
 
 * ngspice caps its time step at the print step. 0.5 ns keeps the idle phases cheap, and the
 * edges are still resolved by breakpoints and the truncation-error control.
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the run time.
 set xtrtol=7
+let half = vdd/2
+let alternate_from = t_alternate
+let alternate_to = t_alternate_end
+let standby_from = t_standby
+let run_end = t_end
+
+* The stimulus waits for the latest end of calibration. Once READY rises, the program is moved up
+* to the first access after it, which saves up to 70 idle cycles.
+stop when v(ready) > $&half
 tran 0.5n $&t_end
+let stopped_at = time[length(time)-1]
+if stopped_at < t_end - 1n
+  meas tran ready_time when v(ready)=$&half rise=1
+  let ready_cycles = ceil((ready_time - t_release)/t_period)
+* EARLY STARTS
+  delete all
+  stop when time > $&run_end
+  resume
+end
 
 * calibration
-let half = vdd/2
-let t_last = t_end - 1n
+let t_last = run_end - 1n
 meas tran t_ready when v(ready)=$&half rise=1
 let calibration_cycles = ceil((t_ready - t_release)/t_period)
 meas tran fail_level find v(cal_fail) at=$&t_last
@@ -66,19 +84,23 @@ meas tran code1_level find v(code1) at=$&t_last
 meas tran code2_level find v(code2) at=$&t_last
 let code = (code0_level gt half) + 2*(code1_level gt half) + 4*(code2_level gt half)
 
+* first edge of the access program, to check the move
+meas tran program_edge when v(ce)=$&half rise=1
+
 * supply current, alternating reads and writes, then the clock stopped
-meas tran core_average avg i(vdd) from=$&t_alternate to=$&t_alternate_end
-meas tran controller_average avg i(vdd_ctrl) from=$&t_alternate to=$&t_alternate_end
+meas tran core_average avg i(vdd) from=$&alternate_from to=$&alternate_to
+meas tran controller_average avg i(vdd_ctrl) from=$&alternate_from to=$&alternate_to
 let core_idd_ua = -core_average*1e6
 let controller_idd_ua = -controller_average*1e6
 let idd_ua = core_idd_ua + controller_idd_ua
-meas tran core_standby avg i(vdd) from=$&t_standby to=$&t_end
-meas tran controller_standby avg i(vdd_ctrl) from=$&t_standby to=$&t_end
+meas tran core_standby avg i(vdd) from=$&standby_from to=$&run_end
+meas tran controller_standby avg i(vdd_ctrl) from=$&standby_from to=$&run_end
 let standby_ua = -(core_standby + controller_standby)*1e6
 
 echo "calibration_cycles = $&calibration_cycles"
 echo "calibration_fail = $&calibration_fail"
 echo "code = $&code"
+echo "program_start = $&program_start"
 echo "core_idd_ua = $&core_idd_ua"
 echo "controller_idd_ua = $&controller_idd_ua"
 echo "idd_ua = $&idd_ua"

@@ -86,232 +86,258 @@ Vrst_n rst_n_src 0 pwl(
 + 0n 0 84n 0 84.1n {vdd} 3170n {vdd})
 Rrst_n rst_n_src rst_n {rsource}
 
-* access program
+* access program, from the latest cycle at which calibration can have ended
 Vce ce_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
 Rce ce_src ce {rsource}
 Vwe we_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd}
-+ 2124.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd}
-+ 2284.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd}
-+ 2444.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd}
-+ 2604.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2224n 0
++ 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2384n 0
++ 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2544n 0
++ 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 2704n 0
++ 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rwe we_src we {rsource}
 Vaddr0 addr0_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2124n 0 2124.1n {vdd} 2164n {vdd} 2164.1n 0 2204n 0 2204.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2284n 0 2284.1n {vdd} 2324n {vdd} 2324.1n 0 2364n 0 2364.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2444n 0 2444.1n {vdd} 2484n {vdd} 2484.1n 0 2524n 0 2524.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2604n 0 2604.1n {vdd} 2644n {vdd} 2644.1n 0 2684n 0 2684.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 2744n 0 2744.1n {vdd} 2764n {vdd} 2764.1n 0 2784n 0 2784.1n {vdd} 2804n {vdd}
-+ 2804.1n 0 2824n 0 2824.1n {vdd} 2844n {vdd} 2844.1n 0 2864n 0 2864.1n {vdd} 2884n {vdd}
-+ 2884.1n 0 2904n 0 2904.1n {vdd} 2924n {vdd} 2924.1n 0 2944n 0 2944.1n {vdd} 2964n {vdd}
-+ 2964.1n 0 2984n 0 2984.1n {vdd} 3004n {vdd} 3004.1n 0 3024n 0 3024.1n {vdd} 3044n {vdd}
-+ 3044.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2124n 0
++ 2124.1n {vdd} 2164n {vdd} 2164.1n 0 2204n 0 2204.1n {vdd} 2244n {vdd} 2244.1n 0 2284n 0
++ 2284.1n {vdd} 2324n {vdd} 2324.1n 0 2364n 0 2364.1n {vdd} 2404n {vdd} 2404.1n 0 2444n 0
++ 2444.1n {vdd} 2484n {vdd} 2484.1n 0 2524n 0 2524.1n {vdd} 2564n {vdd} 2564.1n 0 2604n 0
++ 2604.1n {vdd} 2644n {vdd} 2644.1n 0 2684n 0 2684.1n {vdd} 2724n {vdd} 2724.1n 0 2744n 0
++ 2744.1n {vdd} 2764n {vdd} 2764.1n 0 2784n 0 2784.1n {vdd} 2804n {vdd} 2804.1n 0 2824n 0
++ 2824.1n {vdd} 2844n {vdd} 2844.1n 0 2864n 0 2864.1n {vdd} 2884n {vdd} 2884.1n 0 2904n 0
++ 2904.1n {vdd} 2924n {vdd} 2924.1n 0 2944n 0 2944.1n {vdd} 2964n {vdd} 2964.1n 0 2984n 0
++ 2984.1n {vdd} 3004n {vdd} 3004.1n 0 3024n 0 3024.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
 Raddr0 addr0_src addr0 {rsource}
 Vaddr1 addr1_src 0 pwl(
-+ 0n 0 1804n 0 1804.1n {vdd} 1844n {vdd} 1844.1n 0 1884n 0 1884.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1964n 0 1964.1n {vdd} 2004n {vdd} 2004.1n 0 2044n 0 2044.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2164n 0 2164.1n {vdd} 2244n {vdd} 2244.1n 0 2324n 0 2324.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2484n 0 2484.1n {vdd} 2564n {vdd} 2564.1n 0 2644n 0 2644.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 2764n 0 2764.1n {vdd} 2804n {vdd} 2804.1n 0 2844n 0 2844.1n {vdd} 2884n {vdd}
-+ 2884.1n 0 2924n 0 2924.1n {vdd} 2964n {vdd} 2964.1n 0 3004n 0 3004.1n {vdd} 3044n {vdd}
-+ 3044.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1804n 0
++ 1804.1n {vdd} 1844n {vdd} 1844.1n 0 1884n 0 1884.1n {vdd} 1924n {vdd} 1924.1n 0 1964n 0
++ 1964.1n {vdd} 2004n {vdd} 2004.1n 0 2044n 0 2044.1n {vdd} 2084n {vdd} 2084.1n 0 2164n 0
++ 2164.1n {vdd} 2244n {vdd} 2244.1n 0 2324n 0 2324.1n {vdd} 2404n {vdd} 2404.1n 0 2484n 0
++ 2484.1n {vdd} 2564n {vdd} 2564.1n 0 2644n 0 2644.1n {vdd} 2724n {vdd} 2724.1n 0 2764n 0
++ 2764.1n {vdd} 2804n {vdd} 2804.1n 0 2844n 0 2844.1n {vdd} 2884n {vdd} 2884.1n 0 2924n 0
++ 2924.1n {vdd} 2964n {vdd} 2964.1n 0 3004n 0 3004.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
 Raddr1 addr1_src addr1 {rsource}
 Vaddr2 addr2_src 0 pwl(
-+ 0n 0 1844n 0 1844.1n {vdd} 1924n {vdd} 1924.1n 0 2004n 0 2004.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2244n 0 2244.1n {vdd} 2404n {vdd} 2404.1n 0 2564n 0 2564.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 2804n 0 2804.1n {vdd} 2884n {vdd} 2884.1n 0 2964n 0 2964.1n {vdd} 3044n {vdd}
-+ 3044.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1844n 0
++ 1844.1n {vdd} 1924n {vdd} 1924.1n 0 2004n 0 2004.1n {vdd} 2084n {vdd} 2084.1n 0 2244n 0
++ 2244.1n {vdd} 2404n {vdd} 2404.1n 0 2564n 0 2564.1n {vdd} 2724n {vdd} 2724.1n 0 2804n 0
++ 2804.1n {vdd} 2884n {vdd} 2884.1n 0 2964n 0 2964.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
 Raddr2 addr2_src addr2 {rsource}
 Vaddr3 addr3_src 0 pwl(
-+ 0n 0 1924n 0 1924.1n {vdd} 2084n {vdd} 2084.1n 0 2404n 0 2404.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 2884n 0 2884.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1924n 0
++ 1924.1n {vdd} 2084n {vdd} 2084.1n 0 2404n 0 2404.1n {vdd} 2724n {vdd} 2724.1n 0 2884n 0
++ 2884.1n {vdd} 3044n {vdd} 3044.1n 0 3170n 0)
 Raddr3 addr3_src addr3 {rsource}
 Vdin0 din0_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin0 din0_src din0 {rsource}
 Vdin1 din1_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin1 din1_src din1 {rsource}
 Vdin2 din2_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin2 din2_src din2 {rsource}
 Vdin3 din3_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin3 din3_src din3 {rsource}
 Vdin4 din4_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin4 din4_src din4 {rsource}
 Vdin5 din5_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin5 din5_src din5 {rsource}
 Vdin6 din6_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin6 din6_src din6 {rsource}
 Vdin7 din7_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin7 din7_src din7 {rsource}
 Vdin8 din8_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin8 din8_src din8 {rsource}
 Vdin9 din9_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin9 din9_src din9 {rsource}
 Vdin10 din10_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin10 din10_src din10 {rsource}
 Vdin11 din11_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin11 din11_src din11 {rsource}
 Vdin12 din12_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin12 din12_src din12 {rsource}
 Vdin13 din13_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin13 din13_src din13 {rsource}
 Vdin14 din14_src 0 pwl(
-+ 0n 0 1784n 0 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd}
-+ 1844.1n 0 1864n 0 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd}
-+ 1924.1n 0 1944n 0 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd}
-+ 2004.1n 0 2024n 0 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd}
-+ 2084.1n 0 2104n 0 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd}
-+ 2204.1n 0 2264n 0 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd}
-+ 2364.1n 0 2424n 0 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd}
-+ 2524.1n 0 2584n 0 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd}
-+ 2684.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1784n 0
++ 1784.1n {vdd} 1804n {vdd} 1804.1n 0 1824n 0 1824.1n {vdd} 1844n {vdd} 1844.1n 0 1864n 0
++ 1864.1n {vdd} 1884n {vdd} 1884.1n 0 1904n 0 1904.1n {vdd} 1924n {vdd} 1924.1n 0 1944n 0
++ 1944.1n {vdd} 1964n {vdd} 1964.1n 0 1984n 0 1984.1n {vdd} 2004n {vdd} 2004.1n 0 2024n 0
++ 2024.1n {vdd} 2044n {vdd} 2044.1n 0 2064n 0 2064.1n {vdd} 2084n {vdd} 2084.1n 0 2104n 0
++ 2104.1n {vdd} 2124n {vdd} 2124.1n 0 2184n 0 2184.1n {vdd} 2204n {vdd} 2204.1n 0 2264n 0
++ 2264.1n {vdd} 2284n {vdd} 2284.1n 0 2344n 0 2344.1n {vdd} 2364n {vdd} 2364.1n 0 2424n 0
++ 2424.1n {vdd} 2444n {vdd} 2444.1n 0 2504n 0 2504.1n {vdd} 2524n {vdd} 2524.1n 0 2584n 0
++ 2584.1n {vdd} 2604n {vdd} 2604.1n 0 2664n 0 2664.1n {vdd} 2684n {vdd} 2684.1n 0 3170n 0)
 Rdin14 din14_src din14 {rsource}
 Vdin15 din15_src 0 pwl(
-+ 0n 0 1764n 0 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd}
-+ 1824.1n 0 1844n 0 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd}
-+ 1904.1n 0 1924n 0 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd}
-+ 1984.1n 0 2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd}
-+ 2064.1n 0 2144n 0 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd}
-+ 2244.1n 0 2304n 0 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd}
-+ 2404.1n 0 2464n 0 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd}
-+ 2564.1n 0 2624n 0 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd}
-+ 2724.1n 0 3170n 0)
++ 0n 0 364n 0 364.1n 0 564n 0 564.1n 0 764n 0 764.1n 0 964n 0
++ 964.1n 0 1164n 0 1164.1n 0 1364n 0 1364.1n 0 1564n 0 1564.1n 0 1764n 0
++ 1764.1n {vdd} 1784n {vdd} 1784.1n 0 1804n 0 1804.1n {vdd} 1824n {vdd} 1824.1n 0 1844n 0
++ 1844.1n {vdd} 1864n {vdd} 1864.1n 0 1884n 0 1884.1n {vdd} 1904n {vdd} 1904.1n 0 1924n 0
++ 1924.1n {vdd} 1944n {vdd} 1944.1n 0 1964n 0 1964.1n {vdd} 1984n {vdd} 1984.1n 0 2004n 0
++ 2004.1n {vdd} 2024n {vdd} 2024.1n 0 2044n 0 2044.1n {vdd} 2064n {vdd} 2064.1n 0 2144n 0
++ 2144.1n {vdd} 2164n {vdd} 2164.1n 0 2224n 0 2224.1n {vdd} 2244n {vdd} 2244.1n 0 2304n 0
++ 2304.1n {vdd} 2324n {vdd} 2324.1n 0 2384n 0 2384.1n {vdd} 2404n {vdd} 2404.1n 0 2464n 0
++ 2464.1n {vdd} 2484n {vdd} 2484.1n 0 2544n 0 2544.1n {vdd} 2564n {vdd} 2564.1n 0 2624n 0
++ 2624.1n {vdd} 2644n {vdd} 2644.1n 0 2704n 0 2704.1n {vdd} 2724n {vdd} 2724.1n 0 3170n 0)
 Rdin15 din15_src din15 {rsource}
 
 * measurement windows
 .param t_release=84n t_alternate=2090n t_alternate_end=2730n
 .param t_standby=3110n t_end=3170n t_period=20n
+.param program_start=88

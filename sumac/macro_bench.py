@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sumac import macro_figures
+from sumac import macro_figures, macro_program
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
@@ -16,7 +16,11 @@ DECK = "macro.sp"
 ROUTED_CORNERS = ("tt", "ff")
 CONTROLLER = ROOT / "build" / "controller" / "sumac_cal.spice"
 COSIM_LOGIC = ROOT / "build" / "rtl" / "sumac_cal_cosim.vvp"
-FIGURES = ("calibration_cycles", "calibration_fail", "code", "core_idd_ua", "controller_idd_ua", "idd_ua", "standby_ua")
+FIGURES = ("calibration_cycles", "calibration_fail", "code", "program_start", "program_edge", "core_idd_ua",
+           "controller_idd_ua", "idd_ua", "standby_ua")
+EARLY_STARTS = "* EARLY STARTS"
+# The first CE edge must land on its setup time: a moved source that lost its breakpoints would not.
+EDGE_TOLERANCE_NS = 0.2
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"(?im)^\s*(error\b|fatal\b|.*\bfailed!|.*timestep too small|.*simulation\(s\) aborted|.*unable to open)")
 
@@ -65,6 +69,9 @@ def deck(corner, header, netlist):
     given = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     title, *body = _expanded(BENCH / DECK)
     body = [line for line in _without(body, given) if line.strip().lower() != ".end"]
+    if body.count(EARLY_STARTS) != 1:
+        raise BenchFailed(f"{DECK} must hold the line '{EARLY_STARTS}' once")
+    body[body.index(EARLY_STARTS)] = macro_program.early_starts().rstrip("\n")
     part = _without(_expanded(controller), given)
     name = "routed controller" if routed else "controller in d_cosim"
     return "\n".join([f"{title} ({corner}, {name})", f'.include "{header}"', f'.include "{netlist}"',
@@ -90,6 +97,17 @@ def figures(log):
     return values
 
 
+def program_start(values):
+    """The cycle at which the access program started, checked against its first CE edge."""
+    start = values["program_start"]
+    if start not in macro_program.start_cycles():
+        raise BenchFailed(f"the access program started at cycle {start:g}, which is no listed start")
+    expected_ns = macro_program.edge_ns(int(start)) - macro_program.SETUP_NS + macro_program.EDGE_NS / 2
+    if abs(values["program_edge"] * 1e9 - expected_ns) > EDGE_TOLERANCE_NS:
+        raise BenchFailed(f"CE first rose at {values['program_edge'] * 1e9:.3f} ns, not at {expected_ns:.3f} ns")
+    return int(start)
+
+
 def run(folder, corner, header, netlist):
     routed = corner in ROUTED_CORNERS
     if routed and not CONTROLLER.exists():
@@ -112,6 +130,7 @@ def run(folder, corner, header, netlist):
     if done.returncode != 0:
         raise BenchFailed(f"ngspice exited with {done.returncode}; see {folder / 'macro.log'}")
     values = figures(log)
+    program_start(values)
     values["cpu_minutes"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     return values
 
@@ -127,14 +146,15 @@ def main():
 
     try:
         values = run(folder, corner, header, netlist)
-        errors = macro_figures.bit_errors(macro_figures.read_table(folder / macro_figures.TABLE), supply)
+        table = macro_figures.read_table(folder / macro_figures.TABLE)
+        errors = macro_figures.bit_errors(table, supply, program_start(values))
     except (BenchFailed, macro_figures.BadTable, OSError) as error:
         sys.exit(f"macro bench: {error}")
 
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"bit_errors = {errors}")
-    print(f"bits_read = {len(macro_figures.macro_program.reads()) * macro_figures.macro_program.BITS}")
+    print(f"bits_read = {len(macro_program.reads()) * macro_program.BITS}")
 
 
 if __name__ == "__main__":

@@ -65,10 +65,10 @@ def read_word(table, time_s, supply):
     return bits
 
 
-def bit_errors(table, supply):
-    """Wrong or undecided bits over every read of the program."""
+def bit_errors(table, supply, start=None):
+    """Wrong or undecided bits over every read of the program that starts at the given cycle."""
     errors = 0
-    for access in macro_program.reads():
+    for access in macro_program.reads(start):
         word = read_word(table, macro_program.strobe_ns(access) * 1e-9, supply)
         errors += sum(bit != (access.data >> index) & 1 for index, bit in enumerate(word))
     return errors

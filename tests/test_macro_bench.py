@@ -2,12 +2,14 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from sumac import macro_bench
+from sumac import macro_bench, macro_program
 
 LOG = """
 calibration_cycles = 3.200000e+01
 calibration_fail = 0.000000e+00
 code = 3.000000e+00
+program_start = 3.800000e+01
+program_edge = 7.640500e-07
 core_idd_ua = 1.640000e+02
 controller_idd_ua = 6.000000e+00
 idd_ua = 1.700000e+02
@@ -50,6 +52,25 @@ class MacroDeck(unittest.TestCase):
             macro_bench.figures(LOG + "meas tran t_ready when v(ready)=0.9 rise=1 failed!\n")
         with self.assertRaises(macro_bench.BenchFailed):
             macro_bench.figures(LOG.replace("code = 3.000000e+00", "code = failed"))
+
+    def test_early_starts_typed_in_once(self):
+        text = self.deck("tt")
+        self.assertNotIn(macro_bench.EARLY_STARTS, text)
+        self.assertEqual(text.count("if ready_cycles eq "), len(macro_program.start_cycles()) - 1)
+
+    def test_program_start(self):
+        self.assertEqual(macro_bench.program_start(macro_bench.figures(LOG)), 38)
+
+    def test_program_start_off_its_edge(self):
+        for edge in ("7.650000e-07", "7.840500e-07", "7.440500e-07"):
+            with self.assertRaises(macro_bench.BenchFailed):
+                macro_bench.program_start(macro_bench.figures(LOG.replace("7.640500e-07", edge)))
+
+    def test_program_start_not_listed(self):
+        log = LOG.replace("program_start = 3.800000e+01", "program_start = 3.900000e+01")
+        log = log.replace("7.640500e-07", "7.840500e-07")
+        with self.assertRaises(macro_bench.BenchFailed):
+            macro_bench.program_start(macro_bench.figures(log))
 
     def test_missing_figure(self):
         with self.assertRaises(macro_bench.BenchFailed):

@@ -10,11 +10,11 @@ SUPPLY = 1.8
 CASES = Path(__file__).parent / "cases"
 
 
-def waveforms(delay_ns=3.0, word_of=lambda access: access.data):
+def waveforms(delay_ns=3.0, word_of=lambda access: access.data, start=None):
     """Q15..Q0 as the macro would drive them: each read's word from delay_ns after its edge."""
-    time = numpy.arange(0.0, macro_program.standby_window_ns()[1], 0.05) * 1e-9
+    time = numpy.arange(0.0, macro_program.standby_window_ns(start)[1], 0.05) * 1e-9
     columns = {f"q{bit}": numpy.zeros_like(time) for bit in range(macro_program.BITS)}
-    for access in macro_program.reads():
+    for access in macro_program.reads(start):
         start = (macro_program.edge_ns(access.cycle) + delay_ns) * 1e-9
         for bit in range(macro_program.BITS):
             columns[f"q{bit}"][time >= start] = SUPPLY * ((word_of(access) >> bit) & 1)
@@ -31,12 +31,19 @@ def write_table(folder, table):
 
 
 class BitErrors(unittest.TestCase):
-    def count(self, table):
+    def count(self, table, start=None):
         with tempfile.TemporaryDirectory() as folder:
-            return macro_figures.bit_errors(macro_figures.read_table(write_table(folder, table)), SUPPLY)
+            return macro_figures.bit_errors(macro_figures.read_table(write_table(folder, table)), SUPPLY, start)
 
     def test_clean_run_has_no_errors(self):
         self.assertEqual(self.count(waveforms()), 0)
+
+    def test_moved_program_read_at_its_own_strobes(self):
+        early = macro_program.start_cycles()[1]
+        self.assertEqual(self.count(waveforms(start=early), early), 0)
+        with self.assertRaises(macro_figures.BadTable):
+            self.count(waveforms(start=early))
+        self.assertGreater(self.count(waveforms(), early), 0)
 
     def test_one_flipped_bit(self):
         target = macro_program.reads()[5]
@@ -97,6 +104,47 @@ class Program(unittest.TestCase):
                 written[access.address] = access.data
             else:
                 self.assertEqual(written[access.address], access.data)
+
+    def test_starts_follow_the_calibration_codes(self):
+        self.assertEqual(macro_program.ready_cycles()[0], 12)
+        self.assertEqual(macro_program.ready_cycles()[-1], 82)
+        self.assertEqual(macro_program.latest_start(), 88)
+        self.assertEqual(macro_program.start_cycles()[2] - macro_program.start_cycles()[1], macro_program.CODE_CYCLES)
+
+    def test_moved_program_keeps_its_shape(self):
+        late, early = macro_program.program(), macro_program.program(macro_program.start_cycles()[0])
+        shift = macro_program.latest_start() - macro_program.start_cycles()[0]
+        self.assertEqual([(access.cycle + shift, access.write, access.address, access.data) for access in early],
+                         [(access.cycle, access.write, access.address, access.data) for access in late])
+        late_window = macro_program.alternating_window_ns()
+        early_window = macro_program.alternating_window_ns(macro_program.start_cycles()[0])
+        self.assertAlmostEqual(late_window[0] - early_window[0], shift * macro_program.PERIOD_NS)
+        self.assertAlmostEqual(late_window[1] - late_window[0], early_window[1] - early_window[0])
+
+    def test_sources_keep_a_corner_at_every_earlier_start(self):
+        # A source altered after READY must share the corner at which the next start's setup falls.
+        for start in macro_program.start_cycles():
+            for name, (node, points) in macro_program.waveforms(start).items():
+                if name == "clk":
+                    continue
+                times = {time for time, level in points}
+                for cycle in macro_program.start_cycles()[:-1]:
+                    self.assertIn(macro_program.edge_ns(cycle) - macro_program.SETUP_NS, times, (start, name, cycle))
+
+    def test_clock_of_a_moved_program_matches_until_it_stops(self):
+        early = macro_program.start_cycles()[3]
+        base = macro_program.waveforms()["clk"][1]
+        moved = macro_program.waveforms(early)["clk"][1]
+        stop = macro_program.edge_ns(macro_program.stop_cycle(early))
+        self.assertEqual([point for point in base if point[0] < stop], [point for point in moved if point[0] < stop])
+        self.assertTrue(all(level == 0 for time, level in moved if time > stop))
+
+    def test_early_starts_alter_every_source(self):
+        text = macro_program.early_starts()
+        sources = len(macro_program.waveforms())
+        self.assertEqual(text.count("  alter @v"), sources * (len(macro_program.start_cycles()) - 1))
+        self.assertEqual(text.count("if ready_cycles eq "), text.count("\nend\n"))
+        self.assertNotIn(f"let program_start = {macro_program.latest_start()}", text)
 
     def test_stimulus_is_current(self):
         committed = Path(__file__).parents[1] / "bench" / "macro_stimulus.spice"
