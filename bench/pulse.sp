@@ -27,16 +27,17 @@ while code lt 8
   alter vc0 dc = $&v0
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
-  * Past the first passing code, one write gives the width and the last code's edges.
+
+  * Up to the first read only: a code whose first write fails can't pass. This run takes the
+  * same steps as the first 42 ns of the whole sequence, so its width is that of the long run.
+  * Past the first passing code, one write gives the width.
   if first_pass eq 8
-    tran 0.1n 162n
+    tran 0.1n 42n
     meas tran qa find v(xrep.qb) at=41.3n
-    meas tran qb find v(xrep.qb) at=101.3n
-    meas tran qc find v(xrep.qb) at=161.3n
-    let written = (qa gt half) & (qb lt half) & (qc gt half)
+    let first_written = qa gt half
   else
     tran 0.1n 12n
-    let written = 0
+    let first_written = 0
   end
   meas tran open when v(wwl)=$&half rise=1
   meas tran close when v(wwl)=$&half fall=1
@@ -44,11 +45,28 @@ while code lt 8
   set run = $curplot
   setplot const
   let width[code] = {$run}.code_width
-  let written = {$run}.written
-  if written & (first_pass eq 8)
-    let first_pass = code
-  end
+  let first_written = {$run}.first_written
   destroy $run
+
+  * Whole sequence
+  if first_written
+    tran 0.1n 162n
+    meas tran qa find v(xrep.qb) at=41.3n
+    meas tran qb find v(xrep.qb) at=101.3n
+    meas tran qc find v(xrep.qb) at=161.3n
+    let written = (qa gt half) & (qb lt half) & (qc gt half)
+    meas tran open when v(wwl)=$&half rise=1
+    meas tran close when v(wwl)=$&half fall=1
+    let code_width = close - open
+    set run = $curplot
+    setplot const
+    let width[code] = {$run}.code_width
+    let written = {$run}.written
+    if written
+      let first_pass = code
+    end
+    destroy $run
+  end
   let code = code + 1
 end
 
@@ -100,14 +118,18 @@ while cell lt 2
     let hi0 = source_b0_0
     let hi1 = source_b0_1
   end
-  let step = 0
-  while step lt 9
-    if step eq 0
-      let w0 = hi0
-      let w1 = hi1
-    else
-      let w0 = (lo0 + hi0)/2
-      let w1 = (lo1 + hi1)/2
+  let top0 = hi0
+  let top1 = hi1
+
+  * The top of the bracket is simulated last, and only for a side that passed at none of the
+  * eight halvings. Each trial is a run of its own, so the order leaves every figure as it was.
+  let step = 1
+  while step lt 10
+    let w0 = (lo0 + hi0)/2
+    let w1 = (lo1 + hi1)/2
+    if step eq 9
+      let w0 = top0
+      let w1 = top1
     end
     let end0 = 6.6n + w0
     let fall0 = end0 + 0.1n
@@ -132,22 +154,33 @@ while cell lt 2
     setplot const
     let pass0 = {$run}.pass0
     let pass1 = {$run}.pass1
-    if pass0
-      let hi0 = w0
-      let found[2*cell] = 1
-      let minimum[2*cell] = {$run}.close0 - {$run}.open0
+    if step lt 9
+      if pass0
+        let hi0 = w0
+        let found[2*cell] = 1
+        let minimum[2*cell] = {$run}.close0 - {$run}.open0
+      else
+        let lo0 = w0
+      end
+      if pass1
+        let hi1 = w1
+        let found[2*cell + 1] = 1
+        let minimum[2*cell + 1] = {$run}.close1 - {$run}.open1
+      else
+        let lo1 = w1
+      end
     else
-      let lo0 = w0
-    end
-    if pass1
-      let hi1 = w1
-      let found[2*cell + 1] = 1
-      let minimum[2*cell + 1] = {$run}.close1 - {$run}.open1
-    else
-      let lo1 = w1
+      if found[2*cell] eq 0
+        let minimum[2*cell] = {$run}.close0 - {$run}.open0
+      end
+      if found[2*cell + 1] eq 0
+        let minimum[2*cell + 1] = {$run}.close1 - {$run}.open1
+      end
+      let found[2*cell] = pass0 & pass1
+      let found[2*cell + 1] = pass0 & pass1
     end
     destroy $run
-    if (step eq 0) & ((pass0 eq 0) | (pass1 eq 0))
+    if (step eq 8) & found[2*cell] & found[2*cell + 1]
       let step = 9
     end
     let step = step + 1
