@@ -22,7 +22,13 @@ Rwwlb wwlb_src wwlb {rsource}
 * precharge off at 40 ns, RWL up at 40.5 ns for 3 ns, edges of 100 ps
 Vpreb preb_src 0 pwl(0 0 40n 0 40.1n {vdd})
 Rpreb preb_src preb {rsource}
-Vrwl rwl_src 0 pwl(0 0 40.5n 0 40.6n {vdd} 43.5n {vdd} 43.6n 0)
+* RWL's top is listed every 10 ps for its first 0.3 ns. Each listed point is a breakpoint, so the
+* steps stay short while the read current and the bump peak, and the hold runs at up to 0.5 ns.
+Vrwl rwl_src 0 pwl(0 0 40.5n 0 40.60n {vdd} 40.61n {vdd} 40.62n {vdd} 40.63n {vdd} 40.64n {vdd}
++ 40.65n {vdd} 40.66n {vdd} 40.67n {vdd} 40.68n {vdd} 40.69n {vdd} 40.70n {vdd} 40.71n {vdd}
++ 40.72n {vdd} 40.73n {vdd} 40.74n {vdd} 40.75n {vdd} 40.76n {vdd} 40.77n {vdd} 40.78n {vdd}
++ 40.79n {vdd} 40.80n {vdd} 40.81n {vdd} 40.82n {vdd} 40.83n {vdd} 40.84n {vdd} 40.85n {vdd}
++ 40.86n {vdd} 40.87n {vdd} 40.88n {vdd} 40.89n {vdd} 40.90n {vdd} 43.5n {vdd} 43.6n 0)
 Rrwl rwl_src rwl {rsource}
 Vdrwl drwl_src 0 0
 Rdrwl drwl_src drwl {rsource}
@@ -62,7 +68,7 @@ Xrow_gates 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=6.3 l=0.35 ad=1.827 as=1.827 pd=2
 
 .control
 save v(vdd) v(rwl) v(xb0.q) v(xb0.qb) v(xb7.q) v(xb7.qb) i(vread0)
-tran 10p 46n
+tran 10p 46n 0 0.5n
 let supply = v(vdd)[0]
 
 * A failed measure keeps the value that it had, so each one starts from -1 and is checked.
