@@ -6,16 +6,7 @@ SUMAC input latch: setup and hold against the closing CLK edge
 .param vdd=1.8
 .param rsource=200
 
-* Trial settings: dut 0 switches the A0 latch's data and dut 1 the WE latch's, rise picks the
-* edge, and the other latch's data stays low.
-.param dut=0
-.param rise=1
-.param switch=3n
-.param t_clock=5n
-.param from_a={dut == 0 ? 1 - rise : 0}
-.param to_a={dut == 0 ? rise : 0}
-.param from_we={dut == 1 ? 1 - rise : 0}
-.param to_we={dut == 1 ? rise : 0}
+.param t_clock=3.5n
 .options noinit
 
 .include ../build/bench/port_buffers.spice
@@ -27,13 +18,14 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 pwl(0 0 {t_clock} 0 {t_clock+0.1n} {vdd})
 Rclk clk_src clk {rsource}
 
-* Data from the controller's port buffers, buf_2 on the address and buf_6 on WE (as routed). Each
+* Data from the controller's port buffers. Each trial alters both sources, so that the circuit
+* is parsed once a run: A0's or WE's data switches at the trial's time and the other stays low., buf_2 on the address and buf_6 on WE (as routed). Each
 * port carries 8 fF of wire, the SDC's 10 fF port load less the latch's own input.
-Vda da_src 0 pwl(0 {vdd*from_a} {switch} {vdd*from_a} {switch+0.1n} {vdd*to_a})
+Vda da_src 0 pwl(0 0 1n 0)
 Rda da_src da_in {rsource}
 Xport_a da_in 0 0 vdd vdd da sky130_fd_sc_hd__buf_2
 Cwire_a da 0 8f
-Vdwe dwe_src 0 pwl(0 {vdd*from_we} {switch} {vdd*from_we} {switch+0.1n} {vdd*to_we})
+Vdwe dwe_src 0 pwl(0 0 1n 0)
 Rdwe dwe_src dwe_in {rsource}
 Xport_we dwe_in 0 0 vdd vdd dwe sky130_fd_sc_hd__buf_6
 Cwire_we dwe 0 8f
@@ -90,8 +82,12 @@ let half = supply/2
 set half = "$&half"
 let vdd_run = supply
 set vdd_run = "$&vdd_run"
-let t_clock = 5n
+let t_clock = 3.5n
 set t_clock = "$&t_clock"
+let t_stop = t_clock + 2n
+let t_end = t_clock + 1.9n
+set t_stop = "$&t_stop"
+set t_end = "$&t_end"
 
 * Data switches between 2 ns before and 1.5 ns after the source's CLK edge. A time step of at
 * most 20 ps keeps each trial near 2 s, and moved the boundary by 2 ps against 5 ps steps at tt.
@@ -115,8 +111,14 @@ foreach case 0 1 2 3
   let rise = $case - 2*dut
   set dut = "$&dut"
   set rise = "$&rise"
-  alterparam dut = $dut
-  alterparam rise = $rise
+  let from_a = (dut eq 0)*(1 - rise)*$vdd_run
+  let to_a = (dut eq 0)*rise*$vdd_run
+  let from_we = (dut eq 1)*(1 - rise)*$vdd_run
+  let to_we = (dut eq 1)*rise*$vdd_run
+  set from_a = "$&from_a"
+  set to_a = "$&to_a"
+  set from_we = "$&from_we"
+  set to_we = "$&to_we"
   if $dut eq 0
     set qnode = a0_l
     set dnode = da
@@ -133,19 +135,21 @@ foreach case 0 1 2 3
 * bracket: early data is captured, and late data leaves the old value
   foreach side 0 1
     if $side eq 0
-      alterparam switch = $early
+      set switch = $early
     else
-      alterparam switch = $late
+      set switch = $late
     end
-    reset
-    tran 10p 7n 0 20p
+    let switched = $switch + 0.1n
+    alter @vda[pwl] = [ 0 $from_a $switch $from_a $&switched $to_a ]
+    alter @vdwe[pwl] = [ 0 $from_we $switch $from_we $&switched $to_we ]
+    tran 10p $t_stop 0 20p
     let t_clk = -1
     let q_check = -1
     let q_end = -1
     meas tran t_clk when v(clk)=$half rise=1
     let t_check = t_clk + 1n
     meas tran q_check find v($qnode) at=$&t_check
-    meas tran q_end find v($qnode) at=6.9n
+    meas tran q_end find v($qnode) at=$t_end
     if (t_clk eq -1) | (q_check eq -1) | (q_end eq -1)
       set good = 0
     end
@@ -185,9 +189,10 @@ foreach case 0 1 2 3
     while $n lt 11
       let mid = ($lo + $hi)/2
       set mid = "$&mid"
-      alterparam switch = $mid
-      reset
-      tran 10p 7n 0 20p
+      let switched = $mid + 0.1n
+      alter @vda[pwl] = [ 0 $from_a $mid $from_a $&switched $to_a ]
+      alter @vdwe[pwl] = [ 0 $from_we $mid $from_we $&switched $to_we ]
+      tran 10p $t_stop 0 20p
       let t_clk = -1
       let t_d = -1
       let q_check = -1
@@ -196,7 +201,7 @@ foreach case 0 1 2 3
       meas tran t_d when v($dnode)=$half cross=1
       let t_check = t_clk + 1n
       meas tran q_check find v($qnode) at=$&t_check
-      meas tran q_end find v($qnode) at=6.9n
+      meas tran q_end find v($qnode) at=$t_end
       if (t_clk eq -1) | (t_d eq -1) | (q_check eq -1) | (q_end eq -1)
         set good = 0
       end
