@@ -18,9 +18,10 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 pwl(0 0 {t_clock} 0 {t_clock+0.1n} {vdd})
 Rclk clk_src clk {rsource}
 
-* Data from the controller's port buffers. Each trial alters both sources, so that the circuit
-* is parsed once a run: A0's or WE's data switches at the trial's time and the other stays low., buf_2 on the address and buf_6 on WE (as routed). Each
-* port carries 8 fF of wire, the SDC's 10 fF port load less the latch's own input.
+* Data from the controller's port buffers, buf_2 on the address and buf_6 on WE (as routed). Each
+* port carries 8 fF of wire, the SDC's 10 fF port load less the latch's own input. Each trial
+* alters both sources without a reset, which would parse the circuit again: A0's or WE's data
+* switches at the trial's time and the other stays low.
 Vda da_src 0 pwl(0 0 1n 0)
 Rda da_src da_in {rsource}
 Xport_a da_in 0 0 vdd vdd da sky130_fd_sc_hd__buf_2
