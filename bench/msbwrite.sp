@@ -77,19 +77,20 @@ let low = 0.2*supply
 let high = 0.8*supply
 
 * Step plan
-* The largest step is 0.1 ns, as in the pulse testbench, except while both cells sit within 20%
-* of VDD of the rails they were written to. From there until WEN falls, and from 1 ns after that
-* until the read, it is tstop/50 (1.96 ns with nostepsizelimit set). We keep 0.1 ns through the
-* line's reset at WEN fall because coarser steps there moved the next pulse by 0.7%, and from each
-* read to the next write because a marginal write 3 followed the cell's state after read 2 to the
-* microvolt. The run stops at every change of step, and ngspice reads nostepsizelimit again on
-* each resume. Timed stops fall only on source edges, which are breakpoints anyway, so a run that
-* never coarsens matches an uninterrupted one to a few microvolts.
-* Edges with their actions (0 REN rises, 1 WEN falls, 2 REN falls and QB is read back, 3 WEN
-* rises) and the data being written (1 for a 0, 2 for a 1)
-compose edges values 10.3n 24.3n 25.9n 36.3n 46.3n 60.3n 61.9n 72.3n 82.3n 96.3n
-compose actions values 1 0 2 3 1 0 2 3 1 0
-compose data values 1 1 1 2 2 2 2 1 1 1
+* The largest step is 0.1 ns, as in the pulse testbench, except in the idle cycle after each
+* write. There it is tstop/50 (1.96 ns with nostepsizelimit set) from 1 ns after WEN falls, once
+* both cells sit within 20% of VDD of the rails they were written to, until REN rises. We keep
+* 0.1 ns through each write cycle and the line's reset at WEN fall, because coarser steps there
+* moved the next pulse by up to 0.7%, and from each read to the next write, because a marginal
+* write 3 followed the cell's state after read 2 to the microvolt. The run stops at every change
+* of step, and ngspice reads nostepsizelimit again on each resume. Timed stops fall only on source
+* edges, which are breakpoints anyway, so a run that never coarsens matches an uninterrupted one
+* to a few microvolts.
+* Edges with their actions (0 REN rises, 1 WEN falls, 2 REN falls and QB is read back) and the
+* data being written (1 for a 0, 2 for a 1)
+compose edges values 10.3n 24.3n 25.9n 46.3n 60.3n 61.9n 82.3n 96.3n
+compose actions values 1 0 2 1 0 2 1 0
+compose data values 1 1 1 2 2 2 1 1
 
 let tried = vector(8)*0
 let passed = vector(8)*0
@@ -115,7 +116,7 @@ while done eq 0
   * search run ends at its first failing read-back.
   let edge = 0
   let written = 1
-  let awaited = 1
+  let awaited = 0
   let reset_end = 0
   let checking = 0
   let started = 0
@@ -183,9 +184,6 @@ while done eq 0
         if action eq 2
           let checking = 1
         end
-        if action eq 3
-          let awaited = written
-        end
         let edge = edge + 1
       else
         if reset_end gt 0
@@ -213,13 +211,13 @@ while done eq 0
         let sample_qb = v(xrep.qb)[last]
         let sample_mq = v(xp1b7.q)[last]
         let sample_mqb = v(xp1b7.qb)[last]
-        let sample_wwl = v(wwl)[last]
+        let sample_wordline = v(wwl)[last]
         setplot const
         let q = {$run}.sample_q
         let qb = {$run}.sample_qb
         let mq = {$run}.sample_mq
         let mqb = {$run}.sample_mqb
-        let line = {$run}.sample_wwl
+        let wordline = {$run}.sample_wordline
         if written eq 1
           let settled = (q lt low) & (qb gt high) & (mq lt low) & (mqb gt high)
         else
@@ -233,7 +231,7 @@ while done eq 0
           end
         end
         if action eq 4
-          if settled & (line lt low)
+          if settled & (wordline lt low)
             let awaited = 0
             set nostepsizelimit
           else
