@@ -72,6 +72,32 @@ co-simulation already finished, so the controller was dead and the measures of t
 deck now runs its transient and its measures inside the control section only, with the windows passed
 in by ``.csparam``.
 
+*Access program after READY.* The access program waited for the latest end of calibration, 82 cycles
+after the release, while calibration ends after 22 (ss, fs) or 32 cycles (tt, sf, ff). At ss the
+idle cycles in between cost about 40% of an access cycle each, measured by stopping a copy of the
+run every 250 ns, so 50 to 60 of them were about a quarter of the bench. The deck now stops the
+transient when READY rises and alters the clock and the 22 program sources to the start that
+follows, two cycles after READY, with the measurement windows to match. Calibration ends on one of
+eight cycles (10 a code after the synchroniser), so the bench types in one branch of alters for each,
+and a calibration that ends anywhere else keeps the latest start.
+
+ngspice schedules a PWL source's next breakpoint only when a run passes one of its corners, so a
+source altered in the middle of a run would step over its first new edges. Every program source
+therefore keeps a corner at the setup time of each possible start, changed or not, and a moved source
+carries the same corners, so the breakpoint that the old points scheduled is a corner of the new
+ones. The bench reads back the first CE edge and fails unless it lies within 0.2 ns of its setup
+time. Against the fixed start, the macro bench gave the same figures at tt (0 bit errors, 32
+calibration cycles, code 3, idd_ua 161.59 uA, standby 0.188 uA) and at ss (0 bit errors, 22 cycles,
+code 2, idd_ua 117.526 against 117.535 uA, standby 0.0921 uA), in runs of ``signoff sim
+signoff/sumac.toml macro --corner tt`` and ``--corner ss``. It took 23.8 CPU-minutes at tt against
+28.7, and 17.0 at ss against 19.6, with the machine more loaded during the new runs.
+
+*Tolerances tried.* With reltol at 2e-3 in place of 1e-3, the macro bench at ss kept code 3 after 32
+calibration cycles where it keeps code 2 after 22 (idd_ua 118.98 uA), because code 1's write of the
+replica passes there by a small margin (review R23). With the gear method the same run took 27.9
+CPU-minutes against 19.6 and gave 116.07 uA. Both were dropped, and the deck keeps the trapezoidal
+method at the default tolerances.
+
 Bit cell
 --------
 
@@ -116,6 +142,29 @@ only after 10 to 20 ns. The minimum passing pulse is therefore judged on QB at t
 cycle, the same timing as the controller's read-back. b0 at sf needs 1.19 ns when judged after 9 ns
 and 0.97 ns after 18 ns.
 
+*Cell testbench time.* The cell testbench ran all of its 46 ns at a largest step of 10 ps, 4,626
+time points, although only the read needs short steps. RWL's top is now listed every 10 ps for its
+first 0.3 ns, so each listed point is a breakpoint where the read current and the bump peak (40.62 to
+40.71 ns at every corner), and the largest step is 0.5 ns elsewhere. A run takes about 280 time points.
+With ``signoff sim signoff/sumac.toml cell --corner X --samples 0`` the figures moved as below, and the
+hold figures did not move.
+
+======  ==================  ===================
+Corner  Read bump (mV)      Read current (uA)
+======  ==================  ===================
+tt      118.77 to 118.63    97.46 to 97.32
+ss      74.58 to 74.53      44.60 to 44.48
+ff      126.05 to 125.88    101.86 to 101.74
+sf      84.31 to 84.22      62.55 to 62.43
+fs      73.82 to 73.77      46.28 to 46.15
+======  ==================  ===================
+
+Against a run at a 1 ps step over the first 40 samples at ss, the read current is now within 0.05% on
+every sample, where the 10 ps step read the mean 0.24% high and the sigma 0.62% low. Over the 200
+samples of ``--corner ss --samples 200`` the read current's mean went from 44.52 to 44.39 uA and its
+sigma from 2.126 to 2.137 uA, so mean less 3 sigma is 37.98 uA where it was 38.14 uA. The 200
+samples took 107 CPU-seconds against 506 in paired runs.
+
 *MSB ratio at sf.* b7's minimum passing pulse is 0.68 of b0's at sf, against 0.6. b7's write of a 0 is
 set by the QB inverter's 0.5 um pfet charging the gates of the weak devices, and a wider write gate
 does not speed that up. A shorter QB pfet would fix it but makes b0's write of a 1 the limit, at
@@ -141,6 +190,80 @@ of 0.54 V at code 0, and a three-stage taper fixed it.
 
 *Time step.* A largest step of 0.5 ns put the starved ramps 20% off. The pulse testbench uses 0.1 ns,
 which agrees within 1%.
+
+*Pulse testbench time.* The pulse testbench took 150 to 160 CPU-seconds a corner on a lightly shared
+machine, and 38 CPU-minutes over its five corners in the CI run of commit 58defa5. Three quarters of
+it were the 18 bisection trials, each a 97 ns run at a largest step of 0.1 ns (about 1,180 time
+points), and most of the rest were the three 162 ns runs of the codes up to the first passing one. A
+code whose first write fails cannot pass, so each code now runs to 42 ns first, just past its first
+read, and only a code whose first write passes runs the whole sequence. The short run takes the same
+steps as the first 42 ns of the long one, so the widths do not change. The top of each bisection
+(2 ns for b0, b0's passing widths for b7) is now simulated after the eight halvings, and only for a
+side that passed at none of them. The drift testbench has the same two changes. Every printed figure
+of both testbenches is unchanged to the last digit at every corner. The time points fell by 17% for
+the pulse testbench (27,088 to 22,602 at tt) and by 15% for the drift testbench (29,109 to 24,721 at
+ss). In paired runs of ``signoff sim signoff/sumac.toml pulse --corner X --samples 0 -j 1`` against
+commit 58defa5, on a machine loaded by other simulations, the five pulse corners took 935
+CPU-seconds against 1,087, and the two drift corners 343 against 399. The drift testbench's cold
+bisection repeats the pulse testbench's b0 search at ss and sf bit for bit, and dropping it would
+save about a third of drift, but the crossings document quotes its figures, so it stays.
+
+*Time step of the minimum pulses.* At 1.4 V the trials near b0's and b7's minimum pulses are decided
+on cells that have not settled at the read. At ss, QB sits between 0.56 and 1.1 V at 46.3 ns for
+widths within 3% of the answer, against a threshold of 0.7 V, so the answer moves with the time step.
+With the trials at a largest step of 0.05 ns in place of 0.1 ns, b0's minimum passing pulse rose by
+2.1% at ss and by 5.5% at sf. At 0.025 ns it rose by 2.7% at ss (0.8275, 0.8451 and 0.8497 ns), and
+b7's ratio fell by 3.5 to 6.6%, so the kept margin at ss is about 1.79 rather than 1.84. With a
+largest step of 2 ns, which would cut a trial from about 1,180 time points to 370, b0's minimum
+passing pulse moved by +3.4% at ss and -2.8% at ff, and was unchanged at tt, sf and fs. These were
+scratch copies of the testbench's run deck with only the trials' step changed. The minimum pulses
+therefore carry a few percent of step error at 1.4 V, and the trials keep 0.1 ns until a step is
+chosen from a convergence study at every corner. The test write of 1 also depends on the test write
+of 0 earlier in the same trial, because the cell has not settled 5.6 ns after the long write of 0.
+At ss a test 1 of 0.3672 ns failed after a test 0 of 0.7891 ns (QB at 0.705 V at the read) and passed
+after one of 0.7813 ns (0.579 V). After a test 0 of 2 ns, b0's write-1 minimum at ss came out at
+0.4076 ns, the testbench's own figure. Both are open and listed. The pulse testbench's may_fail entry
+still names test_open and test_close, the measures' old names, so a trial that left open0 or close1
+unmeasured would void the run. No trial does, and the entry is left as it is rather than let such
+a trial through.
+
+*MSB write testbench time.* The MSB write testbench ran the whole 98 ns sequence at the 0.1 ns
+largest step for every code from 0 up to the kept code. A typical sample made four transients of
+about 1,160 time points each, and most of those points fell in idle cycles where nothing moved. The
+testbench now searches from code 2, where most samples first pass, and steps down to the last
+passing code or up to the first passing one, because a longer code never writes worse. A search run
+ends at its first failing read-back, and a complete run of the kept code is used again. A typical
+sample now runs code 2 in full, code 1 up to its first read-back and code 3 in full. ss sample 1
+took 2,183 time points and 7,830 Newton iterations in place of 4,662 and 15,479.
+
+Within a run the largest step grows to tstop/50 (1.96 ns) only in the idle cycle after each write,
+from 1 ns after WEN falls until REN rises, and only once both cells sit within 20% of VDD of the rails
+they were written to. The run stops at each change of step and sets or unsets nostepsizelimit, which
+ngspice reads again on every resume. Every timed stop falls on an edge of the sources, so the step
+history is unchanged, and a run that never coarsens matches an uninterrupted one to a few
+microvolts. Two stretches keep the 0.1 ns step. In trial runs, coarser steps in a write cycle or
+through the line's reset at WEN fall moved the next pulse by up to 0.7% (write 3 of code 2 at sf
+sample 31 closed at 74.506 ns against 74.499 ns). Coarser steps between read 2 and write 3 moved a
+marginal write 3 at sf sample 8 from 0.69 V to 1.08 V at its read-back. Both samples then kept a
+different code.
+
+======================  ============================  ==========  ================  ========  ===================
+Corner                  first_pass_code (samples)     kept_code   kept_pulse_ns     failures  CPU a sample (s)
+======================  ============================  ==========  ================  ========  ===================
+ss, 40 samples          1 (1), 2 (38), 3 (1)          2 to 4      1.144 to 2.137    0         5.56 to 3.11
+sf, 40 samples          2 (33), 3 (7)                 3, 4        1.288 to 1.985    0         5.88 to 3.04
+fs, 40 samples          1 (1), 2 (39)                 2, 3        0.839 to 1.231    0         5.33 to 2.91
+ss, 200 samples         1 (4), 2 (189), 3 (7)         2 to 4      1.144 to 2.253    0         6.04 to 3.04
+======================  ============================  ==========  ================  ========  ===================
+
+Every sample gave the same failures, kept_code and first_pass_code before and after, and the same
+kept_pulse_ns in all printed digits. The read-back values of the runs that both testbenches made
+differ by at most 1.1 mV (ss sample 4, code 2, 1.4013 V against 1.4024 V). The figures come from
+``signoff sim signoff/sumac.toml msbwrite --corner CORNER --samples 40 -j 2 --out DIR`` (and
+``--samples 200`` at ss) under ``/usr/bin/time``, with commit 58defa5 and the new testbench back to
+back at each corner on a machine shared with other simulations. CPU is user plus system time divided
+by the number of samples. A later run of the new testbench over 200 samples at sf and at fs gave no
+failure, kept codes 2 to 4 (sf) and 2 to 3 (fs).
 
 Read path
 ---------
@@ -195,6 +318,57 @@ high from the start and the timing block's operating point settled with SAE alre
 now starts from a CLK edge, and the nominal run there gives 21.3 mV (Crossings, drift and read
 yield). At 1.4 V the nominal offsets moved by less than 0.1 mV (12.3 mV at ss, 14.6 mV at ff, before
 the input pair was doubled).
+
+*Offset bench time.* The offset row runs the offset testbench 1,000 times in CI (200 samples at each
+of the five corners at 1.4 V), and in the CI run of commit 58defa5 these took about 126 CPU-minutes.
+Each run checked DOUT at -100 mV and +100 mV with two transients of 6 ns and bisected the threshold
+with nine of 4 ns, all at a 20 ps step. Before each of the eleven transients the differential was set
+with ``alterparam`` and ``reset``, and every reset parses the circuit and the kit's models again.
+
+The bitlines now start from two sources that reach them through 1 kH each. The inductors are shorts
+for the operating point. In a 6 ns transient their current moves by about 1 pA, which puts less than
+1 uV on a bitline, so the bitlines float and take the kickback as they did from ``.ic``. ``alter``
+sets the differential, so the circuit is parsed once a run. The decision is still the sign of OUTR
+minus OUTD at 4 ns, and the two DOUT brackets are unchanged. Between them a secant search takes the
+place of the bisection. It keeps a bracket on the sign and takes each new point from the pair that
+stayed undecided longest (the bracket ends, or the last two points), at the latest time at which both
+splits were still below half VDD. It places the point 0.1 mV past the estimate towards the farther
+bracket end, so that both ends close in. The search stops at the bisection's last width of
+200 mV / 512 and reports the same secant between the final ends. A run now takes 4 to 9 transients,
+6 on average, in place of 11. The first bracket keeps the 20 ps step because the SAE edge is measured
+on it, and every other transient uses 50 ps. In scratch copies of the testbench that searched samples
+1 to 8 down to 0.02 mV, the 50 ps step moved the threshold by 0.03 mV at most at tt and 0.07 mV at ff.
+
+==================  ========================  =======================  =========================
+Corner, samples     Sigma before, after (mV)  Mean before, after (mV)  CPU a sample before, after (s)
+==================  ========================  =======================  =========================
+tt, 40              5.843, 5.863              -9.150, -9.120           3.76, 1.54
+ss, 40              5.573, 5.577              -7.842, -7.886           3.39, 1.54
+ff, 40              6.027, 6.011              -10.283, -10.303         3.33, 1.67
+sf, 40              5.928, 5.945              -9.443, -9.443           3.71, 1.72
+fs, 40              5.505, 5.533              -7.217, -7.227           3.85, 1.75
+ss, 200             5.018, 5.016              -8.008, -8.008           3.94, 1.56
+ff, 200             5.623, 5.612              -10.406, -10.435         4.02, 1.48
+==================  ========================  =======================  =========================
+
+The figures come from ``signoff sim signoff/sumac.toml saoffset --corner CORNER --samples 40 -j 2
+--out DIR`` (``--samples 200`` for the last two rows) at commit 58defa5 and with this change, on the
+same seeds. The CPU time is user plus system time from ``/usr/bin/time`` over the whole command, tile
+extraction included, divided by the samples, on a machine shared with other simulations. Every
+sample's SAE edge is the same as before to 0.01 ps. The mean difference in one sample's offset is
+0.08 to 0.11 mV, and at tt, ss and sf no sample moved by more than 0.2 mV, half the bisection's last
+step. At ff and fs the 4 ns split saturates within about 0.2 mV of the threshold, so the threshold is
+found less closely there, and the largest difference was 0.42 mV (ff, sample 180 of 200).
+
+*SR latch start.* At ff the operating point sometimes left the SR latch between its states (DOUT at
+1.07 V in sample 180 at 1.4 V, 1.36 V in the nominal run at 1.8 V and 85 C). DOUT then settled during
+the decision and kicked DRBL through their 86 aF of coupling, so near the threshold the decision was
+no longer monotonic in the input, and the result depended on which points a search visited. Sample
+180 gave -15.82 mV with the bisection and -16.24 mV with the secant search, and with the latch
+started at either rail by ``.ic`` it gives -16.01 and -16.00 mV. The testbench now starts the latch
+with DOUT low, so the first bracket must drive it high. Over the 200 samples at ff the sigma is then
+5.613 mV (5.623 mV with the old testbench, 5.612 mV with the search alone) and the mean -10.42 mV,
+and no sample differs from the old testbench by more than 0.31 mV.
 
 *Slope error hid the access fault.* The access testbench printed an error when DRBL was frozen before
 RBL had fallen 300 mV, so with the planted dummy-gate fault the run at ss gave no value at all, and
@@ -569,6 +743,13 @@ routing violation (``signoff sim signoff/sumac.toml flow --corner tt``).
 8 s, and a run at tt stopped at its 10-minute limit after 76 of its 96 trials. A largest step
 of 20 ps brings a trial to about 2 s and moved the A0 latch's rising setup at tt by 1.4 ps (27.3 ps
 against 28.7 ps, scratch runs). A whole run now takes 4.5 to 6 minutes a corner.
+
+Each trial then still set its data edge with ``alterparam`` and ``reset``, which parses the circuit
+and the kit's models again 96 times a run. The trials now alter the two data sources' PWL points,
+and the CLK edge comes at 3.5 ns in place of 5 ns, which shortens every trial by 1.5 ns of static
+operating point. The four setup and hold figures and the clock delay at ss and ff are unchanged in
+every printed digit, and ``signoff sim signoff/sumac.toml latch --corner ss,ff -j 2`` took 126
+CPU-seconds against 217 for the old testbench, on the same machine within a few minutes.
 
 *Open outputs in the routed netlist.* The first typing-out of the routed controller stopped at the
 clock tree's dummy load (a clkinv_1 whose output has no net) and at the tie cell's unused LO output.

@@ -139,7 +139,8 @@ reviewed again by a reviewer who had no part in them.
      - high
      - The fault's patch changes the Magic script as well as the schematic, and its build remakes the
        netlists, the layout and the LVS netlist, so LVS still matches.
-     - faults check (dummy_gate_tied_low fails sense_margin_zero) with sumac_sense drawn
+     - faults check of sumac_sense, drawn: dummy_gate_tied_low fails the tile's own stored-0 margin
+       (tile_margin_zero, under 1 mV at every corner against 150 mV)
    * - R9
      - The routed controller would pass DIN through port buffers, its multiplexer and output buffers,
        which draws 15 to 18 uA on the alternating pattern and takes the macro past 150 uA.
@@ -175,7 +176,7 @@ reviewed again by a reviewer who had no part in them.
      - model_pulse at every corner, model_pulse_inside (tt and ss at 1.6 V, 42 C) and
        model_pulse_skewed (sf and fs at 1.7 V, 20 C); the planted fault wwlb_pulldown_minimum, a WWLB
        pull-down left at minimum width, which the fit does not see and the write chain does, fails
-       model_pulse
+       model_pulse_inside
    * - R13
      - The offset bench fired SAE with a 100 ps edge, sharper than the core's.
      - medium

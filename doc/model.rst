@@ -207,7 +207,10 @@ With the planted fault ``wwlb_pulldown_minimum`` applied to a copy of the projec
 chain 0.574 ns), and the row model_pulse fails. The write chain then needs a longer pulse to write
 1, which the model does not see. That run took 337 s of CPU, because the reference also bisects the
 write of 1. On commit 1aed78e, with the half-size write driver and the high-threshold WWL pull-up,
-the same fault gives 24.5% at tt and 30.1% at ss.
+the same fault gives 24.5% at tt and 30.1% at ss. The faults check now runs it on the rows at the
+interior points, two runs in place of five, and a scratch run with the fault at tt, 1.6 V and 42 C
+(``signoff sim signoff/sumac.toml model --corner tt --at vdd=1.6 --at temp=42`` on a patched copy of
+commit cfb03b6) gave 26.5% (model 0.515 ns, write chain 0.701 ns), so model_pulse_inside fails.
 
 Curves for the datasheet are in ``doc/model_sweep.csv``, written by ``make model-sweep`` from one
 run of the model testbench at each corner's own supply and temperature: the pulse, the first passing

@@ -79,9 +79,11 @@ testbench does, and one code later at tt and ff, where code 2's far-end pulse fa
 the model's b0 minimum; its figures and equations are in doc/model.rst. Each drawn block passes its own
 configuration in the same run: DRC in Magic and KLayout, LVS, and its testbench on the extraction at
 five corners (sumac_array 16 x 16 cells, 5952 um2; sumac_replica, 399 um2; sumac_sense, 214 um2 a
-tile). The planted faults are a dummy gate tied low in the sense tile, a missing WBL via in the
-cell's script, a kept code without margin in the controller, and a WWLB pull-down left at minimum
-width in the row driver, which the model does not see and the write chain does. The crossings of
+tile). The planted faults are a dummy gate tied low in the sense tile (caught by the tile's own
+stored-0 margin), a missing WBL via in the cell's script (LVS of the array), a kept code without
+margin in the controller (its testbench), and a WWLB pull-down left at minimum width in the row
+driver, which the model does not see and the write chain does (the model's rows at the interior
+points). The crossings of
 process with supply and temperature, the drift of the trimmed pulse and the read yield under
 mismatch are in doc/crossings.rst. The datasheet is doc/datasheet.rst.
 
