@@ -100,7 +100,7 @@ Electrical characteristics
 
 The table gives each figure at the five sign-off corners: tt (1.8 V, 27 C), ss (1.4 V, 0 C, high
 wire RC), ff (1.8 V, 85 C, low wire RC), sf and fs (1.4 V, 0 C). It is written by
-``scripts/datasheet.py`` from doc/results.csv, the figures of the CI run of commit 36749a9 on a
+``scripts/datasheet.py`` from doc/results.csv, the figures of the CI run of commit 2b8d416 on a
 clean clone. The macro testbench carries the routed controller as standard-cell transistors at tt
 and ff and keeps it in d_cosim at ss, sf and fs, where the controller's current is that of the
 inverters that stand for its outputs. Supply current is averaged over alternating checkerboard
@@ -166,6 +166,27 @@ sumac_sense    one column's sense tile    214 um2
 .. figure:: layout_sumac_sense.png
 
    sumac_sense.
+
+Against the flip-flop array
+---------------------------
+
+SUMAC replaces a 16 x 16 register file of sky130_fd_sc_hd cells (272 edfxtp_1 and 64 mux4_2), which
+has 10,052 um2 of cells, about 14,400 um2 placed at 70%, draws about 445 uA on the alternating
+workload at tt and leaks about 5 uA at the kit's ff corner. The macro stands against it as follows.
+
+=====================================  ==================  ===================================
+Figure                                 Flip-flop array     SUMAC
+=====================================  ==================  ===================================
+Supply current, alternating, tt        about 445 uA        161.6 uA (CI run of commit 2b8d416)
+Standby at ff                          about 5 uA          15.2 uA at 1.8 V, 85 C (same run)
+Area                                   14,400 um2 placed   about 17,400 um2, partly estimated
+=====================================  ==================  ===================================
+
+The macro's area is the drawn outlines of the array (5,952 um2), the replica column (399 um2) and
+17 sense tiles (3,638 um2), the controller's 70 x 70 um die (4,900 um2 for about 956 um2 of cells),
+and an estimate of about 2,500 um2 for the blocks that are still schematic, at the density of the
+kit's flip-flops. So the macro draws about a third of the array's supply current, but it leaks about
+three times as much at ff and is not yet smaller than what it replaces.
 
 Limitations
 -----------

@@ -98,6 +98,61 @@ replica passes there by a small margin (review R23). With the gear method the sa
 CPU-minutes against 19.6 and gave 116.07 uA. Both were dropped, and the deck keeps the trapezoidal
 method at the default tolerances.
 
+CI run time
+-----------
+
+CI builds everything, runs the project's tests, then the three drawn blocks' configurations and
+the macro's at six jobs. Six is what memory allows, because five macro corners and an access corner
+take about 19.5 GB. The macro corners are the first rows of the configuration, so they take five of
+the six jobs from the start, and the access corners and the per-sample testbenches pass through the
+sixth until the macro corners end. Cutting the per-sample testbenches first, and then the macro
+testbench, therefore shortens the run at both ends.
+
+The table gives the minutes of each testbench's runs in the CI run of commit 58defa5 on a clean clone
+(129 minutes on 8 cores, before) and in the CI run of commit 2b8d416 (33 minutes, 1994 s, after).
+The after figures come from ``python3 scripts/run_minutes.py build/signoff/*`` in that run's clone,
+which sums each run's time from its command file to the end of its log. Each run is one ngspice
+process on one thread, so this is close to its CPU time, but the model testbench runs two ngspice
+processes at once, so its CPU time is up to twice its figure. The two runs were made on machines
+under different load, so the ratios overstate what each change bought. The paired runs in the
+notes of each testbench, each on one machine, give the gain of each change alone.
+
+========  ======  =================  =================================================
+Bench     Runs    Before (minutes)   After (minutes)
+========  ======  =================  =================================================
+macro     5       234                87.7 (tt 21.9, ff 20.9, sf 16.1, ss 14.5, fs 14.2)
+msbwrite  600     170                28.7 (2.9 s a sample)
+saoffset  1000    126                18.8 (1.1 s a sample)
+pulse     5       38                 10.3
+model     9       38                 12.5
+drift     2       19                 4.8
+cell      205     17                 1.6
+latch     2       9                  2.1
+access    5       7                  3.5
+total             about 660          170.1
+========  ======  =================  =================================================
+
+The faults took 824 s in the run before and 88 s after. The dummy-gate fault now runs on the sense
+tile's configuration against the tile's own stored-0 margin (0.1 minutes, five corners of the tile
+testbench in place of five of the access testbench), and the WWLB fault on the model's rows at the
+interior points (1.5 minutes, two model runs in place of five). The kept-code fault runs the
+controller's testbench (under 0.1 minutes), and the missing-via fault LVS of the array (0.1
+minutes). The three drawn blocks' configurations took 2.3 (array), 0.1 (replica) and 0.4 (sense)
+minutes of testbench runs.
+
+In the run of 2b8d416 the build took 1.5 minutes and the drawn blocks' configurations 0.9. The macro
+configuration's testbenches ran from 2.4 to 31.8 minutes and its faults to 33.2. The macro corners
+ended at 16.7 (fs), 16.9 (ss), 18.5 (sf), 23.3 (ff) and 24.3 minutes (tt), while the access corners
+(to 6.0 minutes) and the 600 MSB-write samples (to 21.8) passed through the sixth job. The offset
+samples ended at 25.7 minutes, and the model, pulse, latch, cell and drift testbenches took the last
+6 minutes. Every figure of doc/results.csv is within 0.3% of the CI run of commit 36749a9 but for the
+testbenches' CPU minutes and these: the controller's standby current at tt (1.70 to 1.82 nA) and ff
+(12.42 to 12.57 nA), whose windows now come 50 cycles earlier after the controller's clock stops, the
+cell's read current (0.1 to 0.3% lower, from the cell testbench's new steps) and the row
+cell_read_current (38.14 to 37.98 uA). The verdicts are those of the runs before: the three drawn
+blocks SIGNOFF PASS and the macro SIGNOFF OPEN on supply_current, core_supply_current and
+dummy_slope.
+
 Bit cell
 --------
 

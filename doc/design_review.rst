@@ -201,3 +201,33 @@ reviewed again by a reviewer who had no part in them.
      - low
      - The loads moved to the core and were dropped once the blocks were drawn.
      - LVS of sumac_array and sumac_replica
+
+Review of the drawn core
+------------------------
+
+The drawn core and the plan's changed parts were reviewed against the specification, which found
+R17 to R28. Each comes into this table with the change that fixes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - CI took about two hours on 8 cores on a clean clone of 58defa5, against its aim of 30 minutes.
+       The macro testbench took about 234 CPU-minutes over five corners, msbwrite 170 over 600
+       samples and saoffset 126 over 1,000, of about 660 in all.
+     - medium
+     - The offset testbench sets its differential without a reset and finds the threshold by a
+       secant search, the MSB-write testbench searches the codes from code 2 and lengthens its step
+       only where the cells have settled, the macro testbench moves its access program up to the
+       cycle after READY, and the pulse, drift, cell and latch testbenches drop repeated and idle
+       simulation. Two planted faults moved to shorter rows. No row, corner or sample count changed.
+     - CI run of commit 2b8d416 on a clean clone with an empty HOME: 33 minutes (1994 s) on 8 cores,
+       170 minutes of testbench runs, the same verdicts, and the figures of the run before within
+       0.3% but for those listed in the design notes (CI run time). The aim of 30 minutes is listed
+       as pending.

@@ -32,9 +32,9 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 ## Results
 
-Every figure below comes from one CI run of `make test` on a clean clone of commit 36749a9 (50
-minutes on 8 cores). Later commits change only documents, a note in the row driver's schematic and
-the context lines of a planted fault's patch, and the netlists are the same. The access and macro
+Every figure below comes from one CI run of `.ci/run` (`make test`) on a clean clone of commit
+2b8d416 with an empty HOME, which took 33 minutes (1994 s) on 8 cores. Later commits change only
+documents and the recorded results. The access and macro
 testbenches simulate Magic's capacitance extraction of the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile; every
 other block is simulated from its schematic, with the extracted wordline and bitline loads where the
 testbench carries them. The macro testbench carries the routed controller as the kit's
@@ -64,7 +64,7 @@ at several corners, the worst is given.
 | b7's minimum pulse over b0's | at most 0.6 | 0.49 | ff | pulse | schematic |
 | WWL to WWLB skew | at most 100 ps | 85 ps | ss | pulse | schematic |
 | Cell read bump | at most 150 mV | 126 mV | ff | cell | schematic |
-| Cell read current, mean less 3 sigma, 200 samples | at least 10 uA | 38.1 uA | ss | cell | schematic |
+| Cell read current, mean less 3 sigma, 200 samples | at least 10 uA | 38.0 uA | ss | cell | schematic |
 | Model's minimum passing pulse against the write chain | at most 15% | 11.7% | ss | model | model and schematic |
 | The same inside the ranges (our own) | at most 15% | 4.6% | ss, 1.6 V, 42 C | model | model and schematic |
 | Model PSNR at the calibrated code (stretch row) | at least 38 dB | 219 dB | ss, 1.4 V, 0 C | model | model |
@@ -99,7 +99,7 @@ sign-off tool that judges the design against its locked limits. The last line of
 its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make macro        # the whole macro at the typical corner with the routed controller, about 26 CPU-minutes
+make macro        # the whole macro at the typical corner with the routed controller, about 22 CPU-minutes
 make test         # the project's own tests, then signoff run on every configuration in signoff/
 make read-yield   # one column under mismatch at ss and sf, outside CI
 make drift        # the write pulse trimmed at 0 C and used at 85 C, at ss and sf
