@@ -130,7 +130,6 @@ def run(folder, corner, header, netlist):
     if done.returncode != 0:
         raise BenchFailed(f"ngspice exited with {done.returncode}; see {folder / 'macro.log'}")
     values = figures(log)
-    program_start(values)
     values["cpu_minutes"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     return values
 

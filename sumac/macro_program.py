@@ -82,7 +82,7 @@ def program(start=None):
 def alternating_window_ns(start=None):
     """From the first read of the alternating part to the end of its last write."""
     cycles = [access.cycle for access in program(start)]
-    first = (latest_start() if start is None else start) + WORDS
+    first = min(cycles) + WORDS
     last = first + 2 * WORDS - 1
     assert first in cycles and last in cycles
     return edge_ns(first), edge_ns(last + 1)
@@ -208,6 +208,7 @@ def early_starts():
                   f"  let run_end = {standby[1]:g}n",
                   "end"]
     return "\n".join(lines) + "\n"
+
 
 def main():
     parser = argparse.ArgumentParser(description="Write the macro testbench's stimulus")
