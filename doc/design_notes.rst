@@ -87,9 +87,9 @@ therefore keeps a corner at the setup time of each possible start, changed or no
 carries the same corners, so the breakpoint that the old points scheduled is a corner of the new
 ones. The bench reads back the first CE edge and fails unless it lies within 0.2 ns of its setup
 time. At the corners with the controller in d_cosim, ngspice prints "Too many iterations without
-convergence" when the run pauses at READY, also in a copy of the old deck that only paused and
-resumed, and the figures after the pause match the uninterrupted run's, so the line is only the
-pause's report. Against the fixed start, the macro bench gave the same figures at tt (0 bit errors, 32
+convergence" when the run pauses at READY. A scratch copy of the old deck that only paused every
+250 ns printed the same line at its first pause, and the moved program's figures at ss match those
+of the uninterrupted old deck, so we read the line as the pause's report. Against the fixed start, the macro bench gave the same figures at tt (0 bit errors, 32
 calibration cycles, code 3, idd_ua 161.59 uA, standby 0.188 uA) and at ss (0 bit errors, 22 cycles,
 code 2, idd_ua 117.526 against 117.535 uA, standby 0.0921 uA), in runs of ``signoff sim
 signoff/sumac.toml macro --corner tt`` and ``--corner ss``. It took 23.8 CPU-minutes at tt against
