@@ -12,7 +12,8 @@ run under mismatch. Of these, only the drift testbench is in CI (rows drift_marg
 ss and sf), and none of the runs changed a circuit.
 
 Every figure on this page was simulated on the design at commit 81bd22b (the later commits of that
-branch add only testbenches and this page), except the macro table, which names its own commit. Where a bench includes sumac_array, sumac_replica or
+branch add only testbenches and this page), except the macro table and the figures that name
+another commit. Where a bench includes sumac_array, sumac_replica or
 sumac_sense, it simulates Magic's capacitance extraction of the drawn block, and every other block is
 simulated from its schematic with the wire loads that the bench carries. Each table says which
 blocks were extracted.
@@ -203,8 +204,12 @@ wire loads:
 The row msb_write is held over 200 mismatch samples at ss, sf and fs, and only its nominal sample
 ran here. At ss and 85 C the bench's replica first passed at code 1, one code below the pulse
 testbench at the same crossing, so the MSB was written with a shorter pulse than the pulse
-testbench would keep. The two benches differ in their clock's low phase (2 ns against 10 ns) and in
-the cells on the row, and we have not traced which difference moves the first pass.
+testbench would keep. The MSB write testbench of commit 38f25c7, run again at the same crossing on
+its nominal sample with the replica's nodes printed (scratch run), found Q at 0.79 V and QB at
+0.45 V at code 1's first read-back: the test write of 0 at code 1 leaves the replica between its
+rails, as in the macro (signoff/pending, macro_first_pass), so the verdict at code 1 turns on small
+differences between benches and commits. That run read code 1 as failing and first passed at code
+2, as the pulse testbench does.
 
 Write pulse, from the pulse bench with the schematic write path and the extracted wire loads of the
 drawn array and replica column:
@@ -433,7 +438,10 @@ stage, as in CI:
      - 27.8 min
      - 
 
-The function and calibration rows hold at all three crossings. The supply rows are held at tt only,
+The function and calibration rows hold at all three crossings. At ss, 1.4 V, 85 C the macro keeps
+code 2 where the pulse testbench keeps 3. This is the case of the pending row macro_first_pass, whose
+cause was traced at ss, sf and fs at 1.4 V and 0 C and not at this crossing. The supply rows are held
+at tt only,
 and the figures above are given for reference. At ff and 1.8 V the colder die draws about the
 same as tt (161.2 against 161.8 uA on the same commit).
 
@@ -502,6 +510,16 @@ by 17% (ss) and 26% (sf), more than the kept code's pulse (11% and 19%), so the 
 die warms. Writing 0 is the harder write at both temperatures. The pulse testbench at 85 C also
 passes first at code 2 at ss and sf, so a die calibrated warm keeps the same code 3, and its margin
 when it cools is the cold kept_margin of 1.785 (ss) and 1.617 (sf).
+
+The trim is held across temperature, not across a change of supply, and the drift testbench keeps
+the supply at 1.4 V. From 1.4 V to 1.8 V the delay line's pulse shortens more than the cell's
+minimum passing pulse: in the pulse crossing runs above, with the ff process, code 3's pulse goes
+from 0.945 ns at 1.4 V and 85 C to 0.469 ns at 1.8 V and 0 C, and b0's minimum only from 0.494 to
+0.374 ns. A die trimmed at 1.4 V and 85 C keeps code 3 with 1.91 times b0's minimum, and has 1.25
+times at 1.8 V and 0 C, under the 1.3 that the trim is to keep. Both supply and temperature differ
+between those two runs; the drift testbench, which moves the temperature alone, moves the margin by
+less than 10% (1.917 and 1.785 at ss). So RST_N is released once VDD has settled and pulsed again
+after any change of supply (datasheet, Ports).
 
 Read yield
 ----------

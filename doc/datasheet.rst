@@ -45,7 +45,9 @@ Ports
 Port        Direction  Function
 ==========  =========  ==========================================================================
 CLK         input      clock, 50 MHz; the rising edge starts an access; high phase at least 9 ns
-RST_N       input      low resets the controller asynchronously; its release starts calibration
+RST_N       input      low resets the controller asynchronously; its release starts calibration.
+                       Release it once VDD has settled within its range, and pulse it again after
+                       any change of supply
 CE          input      access enable; no access while low
 WE          input      1 writes DIN, 0 reads
 ADDR[3:0]   input      word address
@@ -60,13 +62,26 @@ VDD, VSS    supply     1.4 to 1.8 V
 Operation
 ---------
 
-*Start-up and calibration.* After RST_N is released the controller writes 0, 1 and 0 into the
-replica cell of row 15, at the far end of the wordlines, at each code from 0 upward, and reads each
-value back one idle cycle after its write. It keeps the first code whose three reads are right plus
-one step, so the kept pulse is at least 1.3 times the replica's shortest passing pulse. Calibration
-takes at most 82 cycles, and 22 to 32 cycles in the sign-off run. READY then rises and the
-controller's clock stops. Accesses before READY are ignored, and the contents of the array are
+*Start-up and calibration.* Release RST_N once VDD has settled within 1.4 to 1.8 V. After RST_N is
+released the controller writes 0, 1 and 0 into the replica cell of row 15, at the far end of the
+wordlines, at each code from 0 upward, and reads each value back one idle cycle after its write. It
+keeps the first code whose three reads are right plus one step. At tt and ff, and at sf in the
+sign-off run, that is the pulse testbench's kept code, whose pulse is at least 1.3 times b0's minimum
+passing pulse (1.43 at ff). At ss and fs it is not. There the test write of 0 at code 1 leaves the
+replica cell between its rails at its read-back, and the read path reads it as 0. So code 1 counts
+as passing, and the kept code 2 is the first code that completes a write, with no step of margin. At
+sf the replica is also between its rails at code 1's read-back (design notes, Write path), and the
+sign-off run read it as failing and kept code 3; sf sits on the same edge and can keep code 2 as ss
+and fs do. On the pulse testbench code 2's pulse is 1.29 (ss), 1.39 (fs) and 1.23 (sf) times b0's
+minimum. Calibration takes at most 82 cycles, and 22 to 32 cycles in the sign-off run. READY then rises and
+the controller's clock stops. Accesses before READY are ignored, and the contents of the array are
 undefined until the first write after READY.
+
+*Supply at calibration.* The kept code holds as the die warms or cools (Crossings, drift and read
+yield, Write pulse drift), but not across a change of supply. From 1.4 V to 1.8 V the delay line's
+pulse shortens more than the cell's minimum passing pulse does, so a code trimmed at 1.4 V can be too
+short at 1.8 V (same section). Pulse RST_N again after any change of supply, so that calibration runs
+at the operating supply.
 
 *Read.* ADDR, WE and CE are sampled at the rising edge of CLK. The selected row discharges each
 read bitline that holds a 1, a dummy bitline in each column falls at half that rate, and the
@@ -83,7 +98,10 @@ Access timing
 Setup and hold are for the external inputs against the rising edge of CLK at the controller's ports.
 They are the input delays that the controller's timing closure holds at ss_n40C_1v40 and
 ff_n40C_1v95 with a 5% derate. The access time is from CLK crossing VDD/2 to the last DOUT bit
-crossing VDD/2 on the farthest row and column, from the access testbench on the extraction.
+crossing VDD/2 on the farthest row and column, from the access testbench on the extraction. That
+testbench reads after a single write, so the maximum is for a read that follows a read or a single
+write. The first read after a run of writes, such as the first read after the array is filled
+following READY, is slower and is not characterised.
 
 ===============================  =====  =====  ====  ===================================
 Parameter                        Min    Max    Unit  Condition
@@ -110,7 +128,18 @@ not met.
 
 .. include:: datasheet_corners.rst
 
+The last two rows take the pulse and b0's minimum from the pulse testbench: the first at that
+testbench's own kept code (3 at every corner), the second at the code that the macro kept in the same
+run. The macro's kept code and calibration cycles at sf are those of this run; sf can keep code 2,
+as ss and fs do (Operation).
+
 The sense offset comes from 200 mismatch samples of the extracted sense tile at 1.4 V at each corner.
+Both bitlines start at a common mode of VDD - 0.3 V and float on their loads, and sense enable comes
+from the core's timing block. The spread is larger with both inputs nearer VDD, where a stored 0 is
+decided. In a scratch run of the same testbench at ff, 1.4 V, 85 C with both bitlines starting at
+VDD - 0.1 V, the 200 samples gave a sigma of 8.9 mV and a mean of -23.7 mV (commit 38f25c7). The
+offset is not characterised there at the other corners.
+
 The minimum passing pulses and the pulse per code come from the pulse testbench (schematic cells
 with the extracted wordline and bitline loads) at the far-end replica cell and the far-end WWL's 50%
 points.
@@ -193,4 +222,6 @@ Limitations
 
 The supply current misses the specification's 150 uA at tt, and the standby current at ff, 1.8 V and
 85 C misses the stretch goal of 5 uA. The dummy bitline's slope ratio misses its 0.45 to 0.55
-window at ss and fs while the read margins hold. The open items are listed in signoff/pending.
+window at ss and fs while the read margins hold. At ss and fs, and at sf when it keeps code 2, the
+kept write-pulse code has no step of margin over the first code that completes a write (Operation).
+The open items are listed in signoff/pending.

@@ -323,6 +323,29 @@ back at each corner on a machine shared with other simulations. CPU is user plus
 by the number of samples. A later run of the new testbench over 200 samples at sf and at fs gave no
 failure, kept codes 2 to 4 (sf) and 2 to 3 (fs).
 
+*Unresolved replica at the read-back.* At ss and fs the macro kept code 2 where the pulse testbench
+keeps 3 (CI run of commit 2b8d416). Cause: the replica's test write of 0 at code 1 stops with the
+cell between its rails, near its metastable point, and it is still there at the read-back 38 ns
+later; its Q is driven only through the weak inverter of 4 um channels. With Q near 0.6 V the cell's
+QB pull-down, through which the read stack discharges RBL, barely conducts, so RBL stays near its
+precharge and the StrongARM decides a 0. Code 1 counts as passing, and the kept code 2 is the first
+code that completes a write. The pulse and MSB write testbenches judge QB against VDD/2 1 ns into
+the read and fail code 1. Scratch runs of the macro testbench at commit 38f25c7 (``signoff sim
+signoff/sumac.toml macro --corner C`` with the replica cell's Q and QB, RBL16, SAE, DOUT16, WWL15 and
+RWL15 saved, ended at READY) gave, at the first read-back of code 1's write of 0:
+
+======  ==================  =======  =======  =================  ===========  ===================
+Corner  WWL15 width (ns)    Q (V)    QB (V)   RBL16 at SAE (V)   DOUT16       codes before READY
+======  ==================  =======  =======  =================  ===========  ===================
+ss      0.680               0.563    0.538    1.356              0            0, 1
+fs      0.554               0.629    0.532    1.403              0            0, 1
+sf      0.614               0.810    0.008    0.345              1            0, 1, 2
+======  ==================  =======  =======  =================  ===========  ===================
+
+Q and QB are taken where RWL15 crosses VDD/2. At sf the cell had fallen back towards 1 by the
+read-back, so code 1 failed and the controller went on to code 2, but Q was still at 0.81 V, so sf
+sits on the same edge. Fix: not made yet; the case stays open as the pending row macro_first_pass.
+
 Read path
 ---------
 

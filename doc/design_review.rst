@@ -164,7 +164,10 @@ reviewed again by a reviewer who had no part in them.
        controller kept code 2 with only 1.19 times b0's minimum pulse.
      - medium
      - One idle cycle separates each test write from its read-back (10 cycles a code, at most 83
-       cycles to READY). The pulse and msbwrite benches follow the same sequence.
+       cycles to READY). The pulse and msbwrite benches follow the same sequence. This did not remove
+       the case: at ss and fs code 1's test write of 0 is still between the rails at its read-back
+       and reads as passing, and sf sits on the same edge, so the macro keeps code 2 with no step of
+       margin (pending row macro_first_pass).
      - row kept_margin on the pulse bench at every corner; controller bench cases "marginal write
        below threshold"; macro kept code against the pulse bench's first pass
    * - R12

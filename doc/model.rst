@@ -184,7 +184,8 @@ points inside the ranges.
      - 7.7e-40
 
 At ss, sf and fs and inside the ranges at tt, ss and fs the model's replica first passes at code 2 and
-keeps code 3, as the pulse testbench's replica does. At tt and ff, and at sf with 1.7 V and 20 C, it
+keeps code 3, as the pulse testbench's replica does; the macro keeps code 2 at ss and fs
+(signoff/pending, macro_first_pass). At tt and ff, and at sf with 1.7 V and 20 C, it
 first passes one code later. Code 2's far-end pulse is 0.405 ns at tt and 0.358 ns at ff, 3% and 2%
 short of the model's b0 minimum, while the pulse testbench's replica passes at code 2 there and the
 macro keeps code 3. This moved with the half-size write driver and the high-threshold WWL pull-up,

@@ -128,8 +128,18 @@ TABLE = [
     ("Write pulse at code 7", "pulse", "pulse_ns_c7", "ns", "{:.2f}"),
     ("b0's minimum passing pulse, far end", "pulse", "b0_pulse_ns", "ns", "{:.2f}"),
     ("b7's minimum passing pulse, far end", "pulse", "b7_pulse_ns", "ns", "{:.2f}"),
-    ("Kept code's pulse over b0's minimum", "pulse", "kept_margin", "", "{:.2f}"),
+    ("Pulse testbench's kept code, pulse over b0's minimum", "pulse", "kept_margin", "", "{:.2f}"),
+    ("Macro's kept code, pulse over b0's minimum", None, "macro_kept_ratio", "", "{:.2f}"),
 ]
+
+
+def macro_kept_ratio(results, corner):
+    """The pulse testbench's far-end pulse at the code that the macro kept, over its b0 minimum."""
+    code = round(lookup(results, "macro", "code", corner))
+    return lookup(results, "pulse", f"pulse_ns_c{code}", corner) / lookup(results, "pulse", "b0_pulse_ns", corner)
+
+
+DERIVED = {"macro_kept_ratio": macro_kept_ratio}
 
 
 def corner_table(results):
@@ -138,7 +148,8 @@ def corner_table(results):
         row = [label, unit or "-"]
         for corner in CORNERS:
             try:
-                row.append(form.format(lookup(results, bench, figure, corner)))
+                value = DERIVED[figure](results, corner) if bench is None else lookup(results, bench, figure, corner)
+                row.append(form.format(value))
             except ResultsError:
                 row.append("not run")
         cells.append(row)

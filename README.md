@@ -46,7 +46,7 @@ at several corners, the worst is given.
 | Checkerboard and inverse, 256 bits, bit errors | 0 | 0 | every corner | macro | extracted |
 | Calibration cycles from reset | at most 128 | 22 to 32 | every corner | macro | extracted |
 | Calibration fail flag | 0 | 0 | every corner | macro | extracted |
-| Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff) | every corner | macro | extracted |
+| Kept write-pulse code | | 2 (ss, fs) to 3 (tt, sf, ff); sf sits on the same edge as ss and fs and can keep 2 | every corner | macro | extracted |
 | Supply current, alternating reads and writes | at most 150 uA | 161.6 uA, not met | tt | macro | extracted, routed controller |
 | Core supply current (our own) | at most 115 uA | 157.9 uA, not met | tt | macro | extracted |
 | Controller supply current (our own) | at most 15 uA | 3.65 uA | tt | macro | routed controller |
@@ -57,7 +57,7 @@ at several corners, the worst is given.
 | Sense offset sigma, 200 samples | at most 8 mV | 5.6 mV | ff, 1.4 V | saoffset | extracted tile |
 | MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite | schematic |
 | Replica's first passing code | at most 6 | 2 | every corner | pulse | schematic |
-| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.43 | ff | pulse | schematic |
+| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.43, met on the pulse testbench; not met in the macro at ss and fs, nor at sf when it keeps 2, where the kept code 2 is the first code that completes a write, with no step of margin: 1.29 at ss, 1.39 at fs and 1.23 at sf, by the pulse testbench's figures (signoff/pending, macro_first_pass) | ff | pulse | schematic |
 | Kept margin after warming from 0 to 85 C | at least 1.3 | 1.81 | sf | drift | schematic |
 | Smallest code step | at least 1.3 | 1.37 | tt | pulse | schematic |
 | b0's minimum pulse over the far-end wordline edge | at least 3 | 4.20 | ff | pulse | schematic |
