@@ -120,20 +120,23 @@ processes at once, so its CPU time is up to twice its figure. The two runs were 
 under different load, so the ratios overstate what each change bought. The paired runs in the
 notes of each testbench, each on one machine, give the gain of each change alone.
 
-========  ======  =================  =================================================
-Bench     Runs    Before (minutes)   After (minutes)
-========  ======  =================  =================================================
-macro     5       234                87.7 (tt 21.9, ff 20.9, sf 16.1, ss 14.5, fs 14.2)
-msbwrite  600     170                28.7 (2.9 s a sample)
-saoffset  1000    126                18.8 (1.1 s a sample)
-pulse     5       38                 10.3
-model     9       38                 12.5
-drift     2       19                 4.8
-cell      205     17                 1.6
-latch     2       9                  2.1
-access    5       7                  3.5
-total             about 660          170.1
-========  ======  =================  =================================================
+The last column is the CI run of commit c08bccc, which changed only documents and the datasheet's
+generator, on another host (below).
+
+========  ====  ================  ==================================================  ===================================================
+Bench     Runs  Before (minutes)  After (minutes)                                     c08bccc, Intel host (minutes)
+========  ====  ================  ==================================================  ===================================================
+macro     5     234               87.7 (tt 21.9, ff 20.9, sf 16.1, ss 14.5, fs 14.2)  130.0 (tt 31.8, ff 31.4, sf 24.5, ss 21.9, fs 20.2)
+msbwrite  600   170               28.7 (2.9 s a sample)                               47.5 (4.8 s a sample)
+saoffset  1000  126               18.8 (1.1 s a sample)                               29.1 (1.7 s a sample)
+pulse     5     38                10.3                                                27.5
+model     9     38                12.5                                                24.4
+drift     2     19                4.8                                                 11.8
+cell      205   17                1.6                                                 2.4
+latch     2     9                 2.1                                                 5.0
+access    5     7                 3.5                                                 4.0
+total           about 660         170.1                                               281.8
+========  ====  ================  ==================================================  ===================================================
 
 The faults took 824 s in the run before and 88 s after. The dummy-gate fault now runs on the sense
 tile's configuration against the tile's own stored-0 margin (0.1 minutes, five corners of the tile
@@ -155,6 +158,19 @@ cell's read current (0.1 to 0.3% lower, from the cell testbench's new steps) and
 cell_read_current (38.14 to 37.98 uA). The verdicts are those of the runs before: the three drawn
 blocks SIGNOFF PASS and the macro SIGNOFF OPEN on supply_current, core_supply_current and
 dummy_slope.
+
+The CI run of commit c08bccc on a clean clone with an empty HOME ran on an 8-core Intel Xeon at
+2.6 GHz, where the runs above were on an 8-core AMD EPYC. It took 57 minutes (3416 s), with the same
+verdicts, and every figure of doc/results.csv but the macro testbench's CPU minutes came out within
+0.01% of the run of 2b8d416 (``scripts/datasheet.py record`` on its spec folder, compared row by
+row). Each
+testbench took 1.1 to 2.7 times its minutes on the EPYC host; the pulse (2.7), drift (2.5), latch
+(2.4) and model (2.0) testbenches, which run while five or six jobs share the machine, slowed most.
+The build and the drawn blocks took 3.1 minutes. The macro corners ended at 23.4 (fs), 25.1 (ss),
+27.7 (sf), 34.6 (ff) and 35.0 minutes (tt), the MSB-write samples at 32.9 and the offset samples at
+38.5. The pulse, latch and cell testbenches then ended at 46.9 minutes, the model at 49.4 and the
+drift at 53.0, and the faults took the last 3.9 minutes (234 s against 88 s). The minutes come from
+``scripts/run_minutes.py`` and the times from the run folders' file times.
 
 Bit cell
 --------

@@ -34,7 +34,9 @@ mismatch falls on the low bits of a pixel, where it costs little image quality.
 
 Every figure below comes from one CI run of `.ci/run` (`make test`) on a clean clone of commit
 2b8d416 with an empty HOME, which took 33 minutes (1994 s) on 8 cores. Later commits change only
-documents and the recorded results. The access and macro
+documents, the recorded results and the datasheet's generator. The CI run of commit c08bccc, on a
+slower 8-core host, took 57 minutes and gave every figure within 0.01% but the testbenches' CPU
+minutes (design notes, CI run time). The access and macro
 testbenches simulate Magic's capacitance extraction of the drawn array, replica column and sense tiles, and the offset testbench the extracted sense tile; every
 other block is simulated from its schematic, with the extracted wordline and bitline loads where the
 testbench carries them. The macro testbench carries the routed controller as the kit's
