@@ -73,9 +73,9 @@ as passing, and the kept code 2 is the first code that completes a write, with n
 sf the replica is also between its rails at code 1's read-back (design notes, Write path), and the
 sign-off run read it as failing and kept code 3; sf sits on the same edge and can keep code 2 as ss
 and fs do. On the pulse testbench code 2's pulse is 1.29 (ss), 1.39 (fs) and 1.23 (sf) times b0's
-minimum. Calibration takes at most 82 cycles, and 22 to 32 cycles in the sign-off run. READY then rises and
-the controller's clock stops. Accesses before READY are ignored, and the contents of the array are
-undefined until the first write after READY.
+minimum. Calibration takes at most 82 cycles, and 22 to 32 cycles in the sign-off run. READY then
+rises and the controller's clock stops. Accesses before READY are ignored, and the contents of the
+array are undefined until the first write after READY.
 
 *Supply at calibration.* The kept code holds as the die warms or cools (Crossings, drift and read
 yield, Write pulse drift), but not across a change of supply. From 1.4 V to 1.8 V the delay line's

@@ -113,7 +113,13 @@ def lookup(results, bench, figure, where):
     raise ResultsError(f"{bench}.{figure} at {where} is not in the recorded results")
 
 
-# Corner table
+def macro_kept_ratio(results, corner):
+    """The pulse testbench's far-end pulse at the code that the macro kept, over its b0 minimum."""
+    code = round(lookup(results, "macro", "code", corner))
+    return lookup(results, "pulse", f"pulse_ns_c{code}", corner) / lookup(results, "pulse", "b0_pulse_ns", corner)
+
+
+# Corner table: a row's figure is a recorded one of its bench, or, with no bench, a function of the results
 TABLE = [
     ("Bit errors, checkerboard and inverse", "macro", "bit_errors", "", "{:.0f}"),
     ("Calibration cycles", "macro", "calibration_cycles", "", "{:.0f}"),
@@ -129,17 +135,8 @@ TABLE = [
     ("b0's minimum passing pulse, far end", "pulse", "b0_pulse_ns", "ns", "{:.2f}"),
     ("b7's minimum passing pulse, far end", "pulse", "b7_pulse_ns", "ns", "{:.2f}"),
     ("Pulse testbench's kept code, pulse over b0's minimum", "pulse", "kept_margin", "", "{:.2f}"),
-    ("Macro's kept code, pulse over b0's minimum", None, "macro_kept_ratio", "", "{:.2f}"),
+    ("Macro's kept code, pulse over b0's minimum", None, macro_kept_ratio, "", "{:.2f}"),
 ]
-
-
-def macro_kept_ratio(results, corner):
-    """The pulse testbench's far-end pulse at the code that the macro kept, over its b0 minimum."""
-    code = round(lookup(results, "macro", "code", corner))
-    return lookup(results, "pulse", f"pulse_ns_c{code}", corner) / lookup(results, "pulse", "b0_pulse_ns", corner)
-
-
-DERIVED = {"macro_kept_ratio": macro_kept_ratio}
 
 
 def corner_table(results):
@@ -148,7 +145,7 @@ def corner_table(results):
         row = [label, unit or "-"]
         for corner in CORNERS:
             try:
-                value = DERIVED[figure](results, corner) if bench is None else lookup(results, bench, figure, corner)
+                value = figure(results, corner) if bench is None else lookup(results, bench, figure, corner)
                 row.append(form.format(value))
             except ResultsError:
                 row.append("not run")

@@ -59,7 +59,7 @@ at several corners, the worst is given.
 | Sense offset sigma, 200 samples | at most 8 mV | 5.6 mV | ff, 1.4 V | saoffset | extracted tile |
 | MSB write failures at the calibrated code, 200 samples | 0 | 0 | ss, sf, fs | msbwrite | schematic |
 | Replica's first passing code | at most 6 | 2 | every corner | pulse | schematic |
-| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.43, met on the pulse testbench; not met in the macro at ss and fs, nor at sf when it keeps 2, where the kept code 2 is the first code that completes a write, with no step of margin: 1.29 at ss, 1.39 at fs and 1.23 at sf, by the pulse testbench's figures (signoff/pending, macro_first_pass) | ff | pulse | schematic |
+| Kept code's pulse over b0's minimum pulse | at least 1.3 | 1.43, met on the pulse testbench; in the macro at ss and fs, and at sf when it keeps 2, the kept code 2 is the first code that completes a write, with no step of margin: 1.29 at ss and 1.23 at sf (under 1.3) and 1.39 at fs, by the pulse testbench's figures (signoff/pending, macro_first_pass) | ff | pulse | schematic |
 | Kept margin after warming from 0 to 85 C | at least 1.3 | 1.81 | sf | drift | schematic |
 | Smallest code step | at least 1.3 | 1.37 | tt | pulse | schematic |
 | b0's minimum pulse over the far-end wordline edge | at least 3 | 4.20 | ff | pulse | schematic |
